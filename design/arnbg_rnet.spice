@@ -1,0 +1,37 @@
+* arnbg_rnet: matched rppd network of the core
+.subckt arnbg_rnet a b b2 s0 s1 s2 l3 l4 l5 vref vss
+
+* R1A, node a to vss, four 1u x 270u units
+xr1a_1 a r1a_1 vss rppd w=1u l=270u
+xr1a_2 r1a_1 r1a_2 vss rppd w=1u l=270u
+xr1a_3 r1a_2 r1a_3 vss rppd w=1u l=270u
+xr1a_4 r1a_3 vss vss rppd w=1u l=270u
+
+* R1B, node b to vss, same units
+xr1b_1 b r1b_1 vss rppd w=1u l=270u
+xr1b_2 r1b_1 r1b_2 vss rppd w=1u l=270u
+xr1b_3 r1b_2 r1b_3 vss rppd w=1u l=270u
+xr1b_4 r1b_3 vss vss rppd w=1u l=270u
+
+* G2 always-on leg, 88 units of conductance at code 0
+xr2f b s0 vss rppd w=1u l=170.6u
+
+* series segments shorted by bits 0 to 2, about 1, 2 and 4 units
+xr2s0 s0 s1 vss rppd w=1u l=2.08u
+xr2s1 s1 s2 vss rppd w=1u l=4.10u
+xr2s2 s2 b2 vss rppd w=1u l=8.03u
+
+* switched legs of bits 3 to 5, 8, 16 and 32 units
+xr2l3 b l3 vss rppd w=1u l=2032u
+xr2l4 b l4 vss rppd w=1u l=1017u
+xr2l5 b l5 vss rppd w=1u l=508u
+
+* R3, output resistor, sets R3/R1 for zero slope at code 32
+xr3_1 vref r3_1 vss rppd w=1u l=305u
+xr3_2 r3_1 vss vss rppd w=1u l=305u
+
+* wire loads
+xwa a vss cparasitic c=10f
+xwb b vss cparasitic c=10f
+xwv vref vss cparasitic c=10f
+.ends arnbg_rnet
