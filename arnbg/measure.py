@@ -96,6 +96,10 @@ class WrData:
         if isinstance(key, str):
             if key not in self.names:
                 raise KeyError(f"no column {key!r} in {self.names}")
+            # Complex vectors repeat their name on the real and imaginary columns, so such
+            # a name is refused and the caller must pick the column by position.
+            if self.names.count(key) > 1:
+                raise KeyError(f"column name {key!r} is repeated, index it by position")
             key = self.names.index(key)
         return self.columns[key]
 
@@ -125,13 +129,14 @@ def read_wrdata(path):
                     raise ValueError(f"{path}:{number}: not a line of numbers: {line.strip()!r}")
                 names = tuple(words)
                 continue
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{path}:{number}: value is not finite: {line.strip()!r}")
             if rows and len(values) != len(rows[0]):
                 raise ValueError(f"{path}:{number}: {len(values)} columns, expected {len(rows[0])}")
             rows.append(values)
 
     if not rows:
         raise ValueError(f"{path}: no data")
-    # Complex vectors give two columns per name, so we keep the names only when they line up.
     if names and len(names) != len(rows[0]):
         raise ValueError(f"{path}: header has {len(names)} names for {len(rows[0])} columns")
     return WrData(names, np.array(rows).T)

@@ -1,5 +1,5 @@
 * arnbg_amp: two-stage error amplifier, PMOS input pair
-.subckt arnbg_amp vdd vss inp inn vg tail vcn
+.subckt arnbg_amp vdd vss inp inn vg tail vcn o1
 
 * input pair, 200 um2 each for offset, bodies on the tail
 xpinp d1 inp tail tail sg13_hv_pmos w=20u l=10u
@@ -14,10 +14,14 @@ xnl2 o1 d1 vss vss sg13_hv_nmos w=2u l=10u
 xn2_1 y o1 vss vss sg13_hv_nmos w=2u l=10u
 xn2_2 y o1 vss vss sg13_hv_nmos w=2u l=10u
 
-* Cascode referred to vss. The Miller capacitor goes to its source, not to vg,
-* because vg follows vdd and would couple supply ripple into o1.
+* Cascode referred to vss, so vg swings on the drain without touching y
 xnc vg vcn y vss sg13_hv_nmos w=4u l=1u
-xcm o1 y cap_cmim w=36u l=36u
+
+* Dominant pole at o1, to vss. The second stage drives the master's 1/gm and
+* has a gain near one, so a Miller capacitor would add no pole splitting. Tied
+* to vg it would couple supply ripple into o1, and tied to y it feeds o1
+* forward into vg and cost 100 degrees of phase.
+xcc o1 vss cap_cmim w=66u l=66u
 
 * wire loads
 xwo1 o1 vss cparasitic c=10f

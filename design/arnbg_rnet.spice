@@ -7,11 +7,14 @@ xr1a_2 r1a_1 r1a_2 vss rppd w=1u l=270u
 xr1a_3 r1a_2 r1a_3 vss rppd w=1u l=270u
 xr1a_4 r1a_3 vss vss rppd w=1u l=270u
 
-* R1B, node b to vss, same units
-xr1b_1 b r1b_1 vss rppd w=1u l=270u
-xr1b_2 r1b_1 r1b_2 vss rppd w=1u l=270u
-xr1b_3 r1b_2 r1b_3 vss rppd w=1u l=270u
-xr1b_4 r1b_3 vss vss rppd w=1u l=270u
+* R1B, node b to vss, 5 % below R1A. With the bipolars off both nodes are
+* plain resistors, so this puts vb under va at any current and the amplifier
+* always drives the core up from there, whatever its offset. The sign holds
+* down to about 0.3 uA a branch, where 5 % of I R1 falls to 4 mV.
+xr1b_1 b r1b_1 vss rppd w=1u l=256.5u
+xr1b_2 r1b_1 r1b_2 vss rppd w=1u l=256.5u
+xr1b_3 r1b_2 r1b_3 vss rppd w=1u l=256.5u
+xr1b_4 r1b_3 vss vss rppd w=1u l=256.5u
 
 * G2 always-on leg, 88 units of conductance at code 0
 xr2f b s0 vss rppd w=1u l=170.6u

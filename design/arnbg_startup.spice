@@ -1,24 +1,42 @@
 * arnbg_startup: current-mode start-up of the core
-.subckt arnbg_startup vdd vss vg sense b
+.subckt arnbg_startup vdd vss vg sense b o1
 
-* Bootstrap, about 0.6 uA through 4.2 Mohm of rhigh into the gs diode
+* Bootstrap through 4.2 Mohm of rhigh. Its falling resistance with
+* temperature offsets the diode, so the current stays at 0.48 to 0.55 uA over
+* every corner and supply.
 xrst vdd gs vss rhigh w=0.5u l=1544u
 xnd gs gs vss vss sg13_hv_nmos w=2u l=10u
 
-* While gs is up, pull about 2.4 uA from vg, which limits the current and
-* keeps every gate-source drop below the supply, and steal 0.6 uA from node b,
-* so the amplifier sees vb below va whatever its offset.
+* While gs is up, eight copies pull up to 4 uA from the master, which brings
+* the core near half its current without pulling vg to a rail, and one copy
+* steals from node b so the amplifier sees vb under va.
 xnp_1 vg gs vss vss sg13_hv_nmos w=2u l=10u
 xnp_2 vg gs vss vss sg13_hv_nmos w=2u l=10u
 xnp_3 vg gs vss vss sg13_hv_nmos w=2u l=10u
 xnp_4 vg gs vss vss sg13_hv_nmos w=2u l=10u
+xnp_5 vg gs vss vss sg13_hv_nmos w=2u l=10u
+xnp_6 vg gs vss vss sg13_hv_nmos w=2u l=10u
+xnp_7 vg gs vss vss sg13_hv_nmos w=2u l=10u
+xnp_8 vg gs vss vss sg13_hv_nmos w=2u l=10u
 xnb b gs vss vss sg13_hv_nmos w=2u l=10u
 
-* Release: the sense copy, one mirror unit, overcomes the bootstrap at about
-* 60 % of the core current and pulls gs to vss.
+* The amplifier's output starts at zero on its large compensation capacitor,
+* and with the core at part current its own slew would take tens of us. Four
+* times the bootstrap is pushed into o1 until release, so the second stage is
+* on when the pulls fade.
+xno_1 po gs vss vss sg13_hv_nmos w=2u l=10u
+xno_2 po gs vss vss sg13_hv_nmos w=2u l=10u
+xpo po po vdd vdd sg13_hv_pmos w=2u l=10u
+xpo_1 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
+xpo_2 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
+
+* Release: the sense copy, one mirror unit, is mirrored once into gs, so the
+* pulls fade out as the core passes half its current and are off with a
+* factor of two to spare at the operating point.
 xnsn sense sense vss vss sg13_hv_nmos w=2u l=10u
 xnrel gs sense vss vss sg13_hv_nmos w=2u l=10u
 
 * wire loads
 xwgs gs vss cparasitic c=5f
+xwpo po vss cparasitic c=5f
 .ends arnbg_startup

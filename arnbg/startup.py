@@ -1,0 +1,41 @@
+"""Settling time of the startup bench, from its wrdata file."""
+
+import os
+import sys
+from pathlib import Path
+
+from arnbg.measure import read_wrdata, settle_time
+
+RAMP_END_S = 10e-6
+BAND = 0.01
+
+# Q2's share of the G2 drop is VT ln 8, 42 mV at -40 C and none with the
+# bipolars off, so 20 mV tells a conducting core from a stuck one.
+RUNNING_MIN_V = 0.020
+
+
+def settle_us(path):
+    data = read_wrdata(path)
+    if len(data) != 6:
+        raise ValueError(f"{path}: expected time, vref, final and running columns")
+    time, vref, final, running = data[0], data[1], data[3], data[5]
+    if running[0] < RUNNING_MIN_V:
+        raise ValueError(f"operating point has the bipolars off ({running[0] * 1e3:.1f} mV across G2)")
+    settled = settle_time(time, vref, final[0], BAND)
+    return max(0.0, settled - RAMP_END_S) * 1e6
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        value = settle_us(folder / "startup.txt")
+    except (OSError, ValueError) as error:
+        print(f"arnbg.startup: {error}", file=sys.stderr)
+        return 1
+    print(f"settle_us = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+arnbg psrr: supply rejection at code 32
+.include ../design/arnbg.spice
+
+* supply with a unit ac signal, through the package
+vsup sup 0 dc {vdd} ac 1
+rsup sup sl 1
+lsup sl vdd 10n
+vgnd vss 0 0
+
+* trim pins at code 32, driven from the same supply
+rt0 trim0 vss 1k
+rt1 trim1 vss 1k
+rt2 trim2 vss 1k
+rt3 trim3 vss 1k
+rt4 trim4 vss 1k
+rt5 trim5 sup 1k
+
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
+cload vref vss 2p
+
+.control
+set num_threads=1
+op
+let vref_op = v(vref)
+let va_op = v(xdut.a)
+echo vref_op = $&vref_op
+ac dec 20 100 100meg
+let rejection = -db(v(vref))
+meas ac rej_10k find rejection at=10k
+meas ac rej_10m find rejection at=10meg
+meas ac rej_min min rejection from=100 to=10k
+
+* figures only from a running core
+if (op1.vref_op > 0.4) & (op1.va_op > 0.5)
+  echo psrr_10k_db = $&rej_10k
+  echo psrr_10m_db = $&rej_10m
+else
+  echo core not running
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+* arnbg_curv: PTAT input and weighted output of the curvature squarer
+.subckt arnbg_curv vdd vss vg a iin isq vref
+
+* Q3, nine instances like Q1, so Iin copies Q1's collector current
+xq3_1 qc a vss vss npn13G2 Nx=1
+xq3_2 qc a vss vss npn13G2 Nx=1
+xq3_3 qc a vss vss npn13G2 Nx=1
+xq3_4 qc a vss vss npn13G2 Nx=1
+xq3_5 qc a vss vss npn13G2 Nx=1
+xq3_6 qc a vss vss npn13G2 Nx=1
+xq3_7 qc a vss vss npn13G2 Nx=1
+xq3_8 qc a vss vss npn13G2 Nx=1
+xq3_9 qc a vss vss npn13G2 Nx=1
+
+* Cascode on Q3. The squarer's input node sits 1.0 V to 2.1 V above vss and
+* Q3 is rated for 1.4 V collector-emitter, so the cascode holds the collector
+* at 0.5 V to 0.85 V, close to Q1's VBE.
+xncas iin vcas qc vss sg13_hv_nmos w=2u l=10u
+
+* cascode bias, one mirror unit into a 4-unit diode under a 1-unit diode
+xpbias vcas vg vdd vdd sg13_hv_pmos w=2u l=10u
+xnvcas vcas vcas nvcas vss sg13_hv_nmos w=2u l=10u
+xnlow_1 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
+xnlow_2 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
+xnlow_3 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
+xnlow_4 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
+
+* Weight k = 1/N on Isq, N diode units to one output unit. N = 7 is the
+* first guess, and k is changed by adding or removing diode units.
+xnk_1 isq isq vss vss sg13_hv_nmos w=2u l=10u
+xnk_2 isq isq vss vss sg13_hv_nmos w=2u l=10u
+xnk_3 isq isq vss vss sg13_hv_nmos w=2u l=10u
+xnk_4 isq isq vss vss sg13_hv_nmos w=2u l=10u
+xnk_5 isq isq vss vss sg13_hv_nmos w=2u l=10u
+xnk_6 isq isq vss vss sg13_hv_nmos w=2u l=10u
+xnk_7 isq isq vss vss sg13_hv_nmos w=2u l=10u
+xnkout pk isq vss vss sg13_hv_nmos w=2u l=10u
+
+* k*Isq into vref, about 0.05 uA, weak inversion is fine here
+xpk pk pk vdd vdd sg13_hv_pmos w=2u l=10u
+xpkout vref pk vdd vdd sg13_hv_pmos w=2u l=10u
+
+* wire loads
+xwqc qc vss cparasitic c=5f
+xwvcas vcas vss cparasitic c=5f
+xwpk pk vss cparasitic c=5f
+.ends arnbg_curv
