@@ -3,14 +3,14 @@
 
 LEGS = {
     # always-on leg and its series segments
-    "r_fixed": 43900.1,
-    "seg0": 604.388,
-    "seg1": 1123.36,
-    "seg2": 2133.05,
+    "r_fixed": 46294.6,
+    "seg0": 547.867,
+    "seg1": 1056.56,
+    "seg2": 2076.53,
     # switched legs
-    "leg3": 522126.0,
-    "leg4": 261355.0,
-    "leg5": 130584.0,
+    "leg3": 574224.0,
+    "leg4": 287042.0,
+    "leg5": 144329.0,
     # NMOS switch on-resistance, gate at 3.3 V, source at 0.65 V
     "rsw0": 57.646,
     "rsw1": 57.646,

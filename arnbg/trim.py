@@ -27,13 +27,15 @@ class Design:
     target_vref_v: tuple[float, ...]
 
 
-# Placeholder design values, to be updated from simulation.
-# vp_v and vq_v are the PTAT part and the T^2 term of VREF at g = 1 and 27 C.
+# Design values from the tc sweeps at tt, codes 0, 32 and 63. vp_v is the PTAT part of VREF
+# at g = 1 and 27 C, and vq_v its curvature in g there. Over -40 to 105 C the g^2 coefficient
+# goes closely as T^2, so the model scales it that way. The targets are the trimmed design's
+# own output, which bows by a few tenths of a mV over temperature.
 DESIGN = Design(
-    vp_v=0.25,
-    vq_v=0.0105,
+    vp_v=0.2647,
+    vq_v=-0.0034,
     target_temps_c=(-40.0, 27.0, 105.0),
-    target_vref_v=(0.600, 0.600, 0.600),
+    target_vref_v=(0.59990, 0.600, 0.60023),
 )
 
 

@@ -22,8 +22,6 @@ xnl_2 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 xnl_3 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 xnl_4 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 xnl_5 isql isql 0 0 sg13_hv_nmos w=2u l=10u
-xnl_6 isql isql 0 0 sg13_hv_nmos w=2u l=10u
-xnl_7 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 
 .control
 set num_threads=1

@@ -25,18 +25,17 @@ xnlow_2 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
 xnlow_3 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
 xnlow_4 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
 
-* Weight k = 1/N on Isq, N diode units to one output unit. N = 7 is the
-* first guess, and k is changed by adding or removing diode units.
+* Weight k = 1/5 on Isq, five diode units to one output unit. The sweep at
+* tt put the curvature to zero near k = 0.2 (k = 1/7 left -80 nV/C2, k = 1/4
+* gave +67 nV/C2).
 xnk_1 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnk_2 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnk_3 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnk_4 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnk_5 isq isq vss vss sg13_hv_nmos w=2u l=10u
-xnk_6 isq isq vss vss sg13_hv_nmos w=2u l=10u
-xnk_7 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnkout pk isq vss vss sg13_hv_nmos w=2u l=10u
 
-* k*Isq into vref, about 0.05 uA, weak inversion is fine here
+* k*Isq into vref, about 0.08 uA, weak inversion is fine here
 xpk pk pk vdd vdd sg13_hv_pmos w=2u l=10u
 xpkout vref pk vdd vdd sg13_hv_pmos w=2u l=10u
 

@@ -16,22 +16,24 @@ xr1b_2 r1b_1 r1b_2 vss rppd w=1u l=256.5u
 xr1b_3 r1b_2 r1b_3 vss rppd w=1u l=256.5u
 xr1b_4 r1b_3 vss vss rppd w=1u l=256.5u
 
-* G2 always-on leg, 88 units of conductance at code 0
-xr2f b s0 vss rppd w=1u l=170.6u
+* G2 always-on leg, about 88 units of conductance at code 0
+xr2f b s0 vss rppd w=1u l=179.92u
 
-* series segments shorted by bits 0 to 2, about 1, 2 and 4 units
-xr2s0 s0 s1 vss rppd w=1u l=2.08u
-xr2s1 s1 s2 vss rppd w=1u l=4.10u
-xr2s2 s2 b2 vss rppd w=1u l=8.03u
+* Series segments shorted by bits 0 to 2. A short gains more conductance the
+* more of the string is already shorted, so the segments and legs were sized
+* together for even VREF steps (largest 2.2 mV at tt) rather than as 1, 2, 4.
+xr2s0 s0 s1 vss rppd w=1u l=1.86u
+xr2s1 s1 s2 vss rppd w=1u l=3.84u
+xr2s2 s2 b2 vss rppd w=1u l=7.81u
 
 * switched legs of bits 3 to 5, 8, 16 and 32 units
-xr2l3 b l3 vss rppd w=1u l=2032u
-xr2l4 b l4 vss rppd w=1u l=1017u
-xr2l5 b l5 vss rppd w=1u l=508u
+xr2l3 b l3 vss rppd w=1u l=2234.78u
+xr2l4 b l4 vss rppd w=1u l=1116.98u
+xr2l5 b l5 vss rppd w=1u l=561.5u
 
-* R3, output resistor, sets R3/R1 for zero slope at code 32
-xr3_1 vref r3_1 vss rppd w=1u l=305u
-xr3_2 r3_1 vss vss rppd w=1u l=305u
+* R3 sets 0.600 V at code 32, where the G2 legs give zero slope
+xr3_1 vref r3_1 vss rppd w=1u l=293.05u
+xr3_2 r3_1 vss vss rppd w=1u l=293.05u
 
 * wire loads
 xwa a vss cparasitic c=10f

@@ -60,10 +60,11 @@ def test_g2_matches_network():
     assert trim.g(32) == 1.0
 
 
-def test_g_is_near_linear_and_rising():
-    units = 120 * trim.g_table()
-    assert np.all(np.diff(units) > 0)
-    assert np.max(np.abs(units - (88 + CODES))) < 0.5
+def test_g_rises_in_near_even_steps():
+    table = trim.g_table()
+    steps = np.diff(table) / ((table[-1] - table[0]) / 63)
+    assert np.all(steps > 0.8)
+    assert np.all(steps < 1.1)
 
 
 # Choice of code
@@ -121,8 +122,6 @@ def test_reading_order_does_not_matter():
     assert run_cli(*args, "--temp", "85").stdout == run_cli(*reverse, "--temp", "85").stdout
 
 
-@pytest.mark.xfail(reason="with the placeholder legs the fixed T^2 term moves the 85 C choice "
-                          "by about 0.2 code, across the boundary between codes 21 and 22")
 def test_part_24mv_high_read_at_85c_matches_27c_reading():
     vp_part = trim.DESIGN.vp_v + 0.024
     high_27 = part_vref(32, 27.0, vp_part)

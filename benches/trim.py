@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""arnbg trim bench: production trim at 3.3 V and 27 C, then the trimmed part over temperature."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from arnbg import trim  # noqa: E402
+from arnbg.measure import box_tc_ppm, trim_steps  # noqa: E402
+
+TRIM_VDD = 3.3
+TRIM_TEMP = 27.0
+TEMPS = (-40, 105, 5)
+RUNNING_MIN_V = 0.020
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set, run this bench through signoff") from None
+
+
+def deck(header, netlist, body):
+    return f"""arnbg trim bench
+.include {header}
+.include {netlist}
+.include {ROOT / 'design' / 'arnbg.spice'}
+
+* supply through the package, trim pins through the pad resistance
+vsup sup 0 dc {TRIM_VDD}
+rsup sup sl 1
+lsup sl vdd 10n
+vgnd vss 0 0
+{chr(10).join(f'vpin{bit} pin{bit} 0 dc 0{chr(10)}rpin{bit} pin{bit} trim{bit} 1k' for bit in range(6))}
+
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
+cload vref vss 2p
+.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7
+
+.control
+set num_threads=1
+set numdgt=10
+save vref xdut.b xdut.b2
+{body}
+.endc
+.end
+"""
+
+
+def set_code(code, high):
+    return "\n".join(f"alter vpin{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(6))
+
+
+def sweep(code, temps):
+    start, stop, step = temps
+    return f"""dc temp {start} {stop} {step}
+let sweep = "temp-sweep"
+let output = v(vref)
+let running = v(xdut.b) - v(xdut.b2)
+echo temp {code} $&sweep
+echo vref {code} $&output
+echo running {code} $&running"""
+
+
+def read_points(name, text):
+    """(code, temp, vref, running) from the echo lines of one run, in order."""
+    lines = {"temp": [], "vref": [], "running": []}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in lines:
+            try:
+                code = int(words[1])
+                values = [float(word) for word in words[2:]]
+            except (IndexError, ValueError):
+                raise BenchError(f"{name}.log: unreadable line {line!r}") from None
+            lines[words[0]].append((code, values))
+
+    counts = {key: len(value) for key, value in lines.items()}
+    if len(set(counts.values())) != 1:
+        raise BenchError(f"{name}.log: unequal numbers of temp, vref and running lines {counts}")
+    points = []
+    for (code, temps), (code_v, vrefs), (code_r, running) in zip(*lines.values()):
+        if not code == code_v == code_r or not len(temps) == len(vrefs) == len(running) > 0:
+            raise BenchError(f"{name}.log: temp, vref and running lines of code {code} do not match")
+        points += [(code, *values) for values in zip(temps, vrefs, running)]
+    return points
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
+
+    points = []
+    for code, temp, vref, running in read_points(name, result.stdout):
+        if running < RUNNING_MIN_V:
+            raise BenchError(f"{name}: core not running at code {code}, {temp:g} C "
+                             f"({running * 1e3:.1f} mV across G2)")
+        points.append((code, temp, vref))
+    return points
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+
+    # Every code at the trim supply and temperature
+    body = []
+    for code in range(trim.CODE_COUNT):
+        body += [set_code(code, TRIM_VDD), sweep(code, (TRIM_TEMP, TRIM_TEMP, 1))]
+    points = run(folder, "codes", deck(header, netlist, "\n".join(body)))
+    table = {code: vref for code, _, vref in points}
+    if sorted(table) != list(range(trim.CODE_COUNT)) or len(points) != trim.CODE_COUNT:
+        raise BenchError(f"codes run: expected one reading of each code, got {len(points)}")
+
+    steps = trim_steps(list(table), list(table.values()))
+    if not steps.monotonic:
+        raise BenchError("VREF does not rise with the code at every step")
+    nominal = table[trim.NOMINAL_CODE]
+
+    # Production trim from codes 32 and 0, then the check at the chosen code. Where the
+    # three readings choose another code, that code is taken and checked in turn.
+    readings = [(trim.NOMINAL_CODE, nominal), (0, table[0])]
+    result = trim.choose_code(readings, TRIM_TEMP)
+    for _ in range(2):
+        readings.append((result.code, table[result.code]))
+        again = trim.choose_code(readings, TRIM_TEMP)
+        if again.code == result.code:
+            break
+        result = again
+    code = result.code
+    print(f"trim: code {code} ({result.trim}) from {len(readings)} readings, "
+          f"check {table[code]:.6f} V at {TRIM_VDD} V")
+
+    # The trimmed part at this row's supply over temperature
+    body = [set_code(code, vdd), f"alter vsup dc = {vdd}",
+            sweep(code, (TRIM_TEMP, TRIM_TEMP, 1)), sweep(code, TEMPS)]
+    points = run(folder, "trimmed", deck(header, netlist, "\n".join(body)))
+    start, stop, step = TEMPS
+    if len(points) != (stop - start) // step + 2:
+        raise BenchError(f"trimmed run: expected {(stop - start) // step + 2} points, got {len(points)}")
+    temps = [temp for _, temp, _ in points]
+    vrefs = [vref for _, _, vref in points]
+    at_trim = [vref for _, temp, vref in points if abs(temp - TRIM_TEMP) < 1e-6]
+    if len(at_trim) != 1:
+        raise BenchError("trimmed run has no point at 27 C")
+
+    print(f"code = {code}")
+    print(f"vref_err_pct = {(at_trim[0] / 0.600 - 1) * 100:.4f}")
+    print(f"tc_ppm = {box_tc_ppm(temps, vrefs):.3f}")
+    print(f"range_down_pct = {(1 - table[0] / nominal) * 100:.3f}")
+    print(f"range_up_pct = {(table[trim.CODE_COUNT - 1] / nominal - 1) * 100:.3f}")
+    print(f"step_max_mv = {steps.largest_step_mv:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)
