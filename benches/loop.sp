@@ -33,7 +33,7 @@ iz vss vg dc 0 ac {iac}
 set num_threads=1
 op
 let vref_op = v(vref)
-let va_op = v(a)
+let dvbe_op = v(b) - v(b2)
 echo vref_op = $&vref_op
 ac dec 40 10 1g
 let vr1 = v(vgr)
@@ -60,7 +60,7 @@ let fu_khz = funity/1e3
 echo loop_dc_db = $&dc_gain_db
 echo fu_khz = $&fu_khz
 * figures only from a running core
-if (op1.vref_op > 0.4) & (op1.va_op > 0.5)
+if (op1.vref_op > 0.4) & (op1.dvbe_op > 0.02)
   echo pm_deg = $&pm
   echo gm_db = $&gm
 else

@@ -22,7 +22,7 @@ cload vref vss 2p
 set num_threads=1
 op
 let vref_op = v(vref)
-let va_op = v(xdut.a)
+let dvbe_op = v(xdut.b) - v(xdut.b2)
 echo vref_op = $&vref_op
 ac dec 20 100 100meg
 let rejection = -db(v(vref))
@@ -31,7 +31,7 @@ meas ac rej_10m find rejection at=10meg
 meas ac rej_min min rejection from=100 to=10k
 
 * figures only from a running core
-if (op1.vref_op > 0.4) & (op1.va_op > 0.5)
+if (op1.vref_op > 0.4) & (op1.dvbe_op > 0.02)
   echo psrr_10k_db = $&rej_10k
   echo psrr_10m_db = $&rej_10m
 else

@@ -24,16 +24,18 @@ tran 20n 120u 115u
 meas tran vref_avg avg v(vref) from=115u to=120u
 meas tran vref_pp pp v(vref) from=115u to=120u
 meas tran idd_avg avg i(vsup) from=115u to=120u
-meas tran va_avg avg v(xdut.a) from=115u to=120u
+let dvbe = v(xdut.b) - v(xdut.b2)
+meas tran dvbe_avg avg dvbe from=115u to=120u
 let idd_ua = -idd_avg*1e6
 let vref_pp_mv = vref_pp*1e3
 
-* figures only from a core that runs and has settled
-if (va_avg > 0.45) & (vref_pp_mv < 1)
+* Figures only from a core that runs and has settled. Q2's share of the G2
+* drop is VT ln 8, 42 mV at -40 C and none with the bipolars off.
+if (dvbe_avg > 0.02) & (vref_pp_mv < 1)
   echo vref_v = $&vref_avg
   echo idd_ua = $&idd_ua
 else
-  echo core not running or not settled: va = $&va_avg, vref ripple $&vref_pp_mv mV
+  echo core not running or not settled: $&dvbe_avg V across G2, vref ripple $&vref_pp_mv mV
 end
 
 * final point of every node, for the gate-voltage check

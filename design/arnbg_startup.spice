@@ -27,12 +27,18 @@ xnb b gs vss vss sg13_hv_nmos w=2u l=10u
 xno_1 po gs vss vss sg13_hv_nmos w=2u l=10u
 xno_2 po gs vss vss sg13_hv_nmos w=2u l=10u
 xpo po po vdd vdd sg13_hv_pmos w=2u l=10u
+
+* At ss, 105 C and 3.6 V the bootstrap nearly matches the sense copy, gs rests
+* near 0.3 V and xno leaks a few nA. Into o1 that is an input offset of 0.5
+* mV, 3 mV at VREF. The 8 Mohm across xpo takes that leak, and only 0.08 uA
+* of the start-up current, before the copies conduct.
+xrpo vdd po vss rhigh w=0.5u l=2940u
 xpo_1 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
 xpo_2 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
 
 * Release: the sense copy, one mirror unit, is mirrored once into gs, so the
-* pulls fade out as the core passes half its current and are off with a
-* factor of two to spare at the operating point.
+* pulls fade out as the core passes half its current. At tt the sense copy
+* is twice the bootstrap at the operating point.
 xnsn sense sense vss vss sg13_hv_nmos w=2u l=10u
 xnrel gs sense vss vss sg13_hv_nmos w=2u l=10u
 

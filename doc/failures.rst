@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure met while building arnbg, with its cause and fix. The run named
+in each entry is the one that showed it.
+
+Loop unstable with the Miller capacitor on vg
+---------------------------------------------
+
+The first amplifier had its compensation capacitor from the first-stage
+output o1 to the second stage's drain side. The loop bench at tt gave a phase
+margin of -55 degrees. The capacitor fed o1 forward into vg, the node the loop
+is broken at, so it added a right-half-plane path around the second stage
+instead of a dominant pole.
+
+Fix: the capacitor now runs from o1 to vss (cap_cmim, 66 um by 66 um) and
+makes the dominant pole there. The NMOS cascode between the second stage and
+vg stays, and nothing connects to vg but the mirror master and its own
+capacitor to vdd. The loop bench at tt now gives 62 to 69 degrees and 17 to 21
+dB of gain margin from -40 to 105 C.
+
+Start-up stuck at part current
+------------------------------
+
+With R1A equal to R1B, the core could rest at a few percent of its current:
+both bipolars off, VA - VB a few microvolts, below the amplifier's offset.
+The first start-up bench at tt also showed a relaxation oscillation, because
+the pulls were released at a small fraction of the target and the amplifier's
+output o1, starting from zero on its large capacitor, slewed slowly. The old
+bench took its final value from the end of the same transient, so a part
+stuck at 0.3 V counted as settled.
+
+Fix, in three parts:
+
+- R1B is 5 % below R1A. With both bipolars off the nodes are plain
+  resistors, so VB sits below VA at any current down to about 0.3 uA a branch
+  and the amplifier always drives the core up, whatever its offset.
+- The start-up pulls about 4 uA from the master through eight copies of a
+  0.5 uA bootstrap, steals from node b, and pushes current into o1 until
+  release. The release is a 1:1 copy of the sense output, so the pulls fade
+  as the core passes about half its current.
+- The startup bench takes the final value from the same sample's operating
+  point, solved with the bipolars conducting, and fails a run that never
+  enters or leaves its 1 % band, or whose operating point has the bipolars off.
+
+The startup bench at tt now settles in 6 to 10 us after the ramp.
+
+Trim steps above 2.5 mV
+-----------------------
+
+Sized as 1, 2 and 4 units, the series segments of the fixed G2 leg gave
+uneven steps. A short gains more conductance the more of the string is
+already shorted, so the step from code 6 to 7 reached 2.56 mV and the step
+from 7 to 8 fell to 1.39 mV (trim bench at tt).
+
+Fix: the three segments and the three switched legs were sized together
+against the VREF table of every code, with G2 at code 32 held. The largest
+step is now 2.2 mV and both ends of the range stay above 10 %.
+
+Trim law without the core's own curvature
+-----------------------------------------
+
+The first trim model took the T^2 term of the squarer as the whole curvature
+of VREF in g. The core adds its own, of the other sign, because VBE rises with
+the current that G2 draws. Fitted to codes 0 and 32, that model missed code 63
+by 2.5 mV.
+
+Fix: the model's g^2 term is the simulated curvature of the code law at 27 C
+(codes 0, 32 and 63 at tt), scaled as T^2. It now fits all 64 codes at tt
+within 0.05 mV.
