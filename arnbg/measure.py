@@ -125,7 +125,7 @@ def read_wrdata(path):
                 continue
             values = _numbers(words)
             if values is None:
-                if rows or names:
+                if rows or names or any(_numbers([word]) for word in words):
                     raise ValueError(f"{path}:{number}: not a line of numbers: {line.strip()!r}")
                 names = tuple(words)
                 continue

@@ -1,5 +1,6 @@
 """Largest gate-source or gate-drain voltage of the hv MOS devices at the end of a run."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -51,9 +52,13 @@ def read_raw_last(path):
         raise ValueError(f"{path}: {len(numbers)} values for {points} points of {len(names)} vectors")
     last = numbers[-len(names):]
     try:
-        return {name: float(value) for name, value in zip(names, last)}
+        values = {name: float(value) for name, value in zip(names, last)}
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError(f"{path}: not a finite value at the last point: {', '.join(bad)}")
+    return values
 
 
 def read_netlist(paths):

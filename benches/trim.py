@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """arnbg trim bench: production trim at 3.3 V and 27 C, then the trimmed part over temperature."""
 
+import math
 import os
 import subprocess
 import sys
@@ -83,9 +84,13 @@ def read_points(name, text):
                 values = [float(word) for word in words[2:]]
             except (IndexError, ValueError):
                 raise BenchError(f"{name}.log: unreadable line {line!r}") from None
+            if not all(math.isfinite(value) for value in values):
+                raise BenchError(f"{name}.log: value is not finite in {line!r}")
             lines[words[0]].append((code, values))
 
     counts = {key: len(value) for key, value in lines.items()}
+    if not any(counts.values()):
+        raise BenchError(f"{name}.log: no temp, vref or running line")
     if len(set(counts.values())) != 1:
         raise BenchError(f"{name}.log: unequal numbers of temp, vref and running lines {counts}")
     points = []

@@ -144,6 +144,7 @@ def test_read_wrdata_unknown_column():
     "wr_header_mismatch.txt",
     "wr_nan.txt",
     "wr_second_header.txt",
+    "wr_bad_first_row.txt",
 ])
 def test_read_wrdata_rejects_garbled_file(name):
     with pytest.raises(ValueError):

@@ -79,16 +79,12 @@ def test_read_points_rejects_garbled_log(edit):
         bench.read_points("trim_echo", edit(LOG))
 
 
-@pytest.mark.xfail(strict=True, reason="read_points returns an empty list when the log has no temp, vref "
-                                       "or running line, instead of raising BenchError")
 @pytest.mark.parametrize("text", ["", "Circuit: arnbg trim bench\nngspice-45 done\n"], ids=["empty", "no_echo"])
 def test_read_points_rejects_log_without_points(text):
     with pytest.raises(bench.BenchError):
         bench.read_points("trim_echo", text)
 
 
-@pytest.mark.xfail(strict=True, reason="read_points takes nan and inf as numbers, and a nan running then "
-                                       "passes the 20 mV check in run()")
 @pytest.mark.parametrize("word", ["nan", "inf"])
 def test_read_points_rejects_non_finite(word):
     with pytest.raises(bench.BenchError):

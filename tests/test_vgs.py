@@ -62,8 +62,6 @@ def test_main_rejects_garbled_raw(tmp_path, capsys, edit):
     assert "vgs_max_v" not in capsys.readouterr().out
 
 
-@pytest.mark.xfail(strict=True, reason="read_raw_last accepts nan, and vgs_max then passes over the "
-                                       "nan devices and reports the next worst, 2.5 V on xdut.xa.xn")
 def test_main_rejects_nan_in_raw(tmp_path, capsys):
     make_run(tmp_path, raw=RAW.read_text().replace("4.000000000000026e-01", "nan"))
 
