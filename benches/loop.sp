@@ -2,7 +2,8 @@ arnbg loop: core loop gain, broken where the amplifier sinks from the mirror mas
 
 * supply through the package, ac ground
 vsup sup 0 {vdd}
-rsup sup vdd 1
+rsup sup sl 1
+lsup sl vdd 10n
 vgnd vss 0 0
 
 * trim pins at code 32

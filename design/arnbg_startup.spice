@@ -24,9 +24,13 @@ xnb b gs vss vss sg13_hv_nmos w=2u l=10u
 * and with the core at part current its own slew would take tens of us. Four
 * times the bootstrap is pushed into o1 until release, so the second stage is
 * on when the pulls fade.
-xno_1 po gs vss vss sg13_hv_nmos w=2u l=10u
-xno_2 po gs vss vss sg13_hv_nmos w=2u l=10u
+xno_1 pn gs vss vss sg13_hv_nmos w=2u l=10u
+xno_2 pn gs vss vss sg13_hv_nmos w=2u l=10u
 xpo po po vdd vdd sg13_hv_pmos w=2u l=10u
+
+* The shunt below holds po near vdd once released, so a diode drop keeps the
+* drains of xno off the rail and their gate-drain voltage under 3.3 V at 3.6 V.
+xpn po pn pn vdd sg13_hv_pmos w=2u l=10u
 
 * At ss, 105 C and 3.6 V the bootstrap nearly matches the sense copy, gs rests
 * near 0.3 V and xno leaks a few nA. Into o1 that is an input offset of 0.5
@@ -45,4 +49,5 @@ xnrel gs sense vss vss sg13_hv_nmos w=2u l=10u
 * wire loads
 xwgs gs vss cparasitic c=5f
 xwpo po vss cparasitic c=5f
+xwpn pn vss cparasitic c=5f
 .ends arnbg_startup
