@@ -68,3 +68,31 @@ by 2.5 mV.
 Fix: the model's g^2 term is the simulated curvature of the code law at 27 C
 (codes 0, 32 and 63 at tt), scaled as T^2. It now fits all 64 codes at tt
 within 0.05 mV.
+
+Start-up injection leaking into the amplifier at ss, 105 C, 3.6 V
+------------------------------------------------------------------
+
+The trim bench at slow_cold and 3.6 V gave a box TC of 32 ppm/C, with VREF
+rising 3 mV above 90 C. At that corner the bootstrap current nearly equals the
+sense copy, so the start-up's gate node rests near 0.3 V instead of near
+zero, and the devices that push current into o1 leak a few nA. Into the first
+stage's output that is an input offset of 0.5 mV, which grows with supply and
+temperature. A second release copy pulled the gate node down but slowed the
+start-up past 20 us.
+
+Fix: an 8 Mohm rhigh across the diode of the injection mirror takes the leak
+before the copies conduct, and a PMOS diode keeps the injection drains off the
+rail, so their gate-drain voltage stays under 3.3 V. The same corner now gives
+7.6 ppm/C, and start-up stays under 17 us at every corner.
+
+Squarer error above 1 % of 2IB at ff, 105 C
+-------------------------------------------
+
+The squarer bench at fast_hot gave 1.03 % of 2IB for Iin from 1.2IB to 3.2IB.
+Most of it is a constant part. The 2IB sink runs with its drain at 0.3 V to
+0.8 V against its diode's 0.7 V and came out 0.46 % under its ratio, and the
+bias copy 0.17 % over.
+
+Fix: longer sinks (l=80u) and loop devices at 3u by 24u bring it to 0.96 %.
+A cascode on the i2b diode, tried first, left the diode in triode and made it
+worse.
