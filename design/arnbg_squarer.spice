@@ -9,14 +9,15 @@
 
 * ib termination and loop bias IB, 3 of 4 units. Wide and long, so the sink
 * runs in weak inversion and holds its ratio with n2 anywhere from 0.2 V to
-* 1 V. At l=40u the error at ff and 105 C was 0.1 % higher.
-xnib_1 ib ib vss vss sg13_hv_nmos w=16u l=80u
-xnib_2 ib ib vss vss sg13_hv_nmos w=16u l=80u
-xnib_3 ib ib vss vss sg13_hv_nmos w=16u l=80u
-xnib_4 ib ib vss vss sg13_hv_nmos w=16u l=80u
-xnbias_1 n2 ib vss vss sg13_hv_nmos w=16u l=80u
-xnbias_2 n2 ib vss vss sg13_hv_nmos w=16u l=80u
-xnbias_3 n2 ib vss vss sg13_hv_nmos w=16u l=80u
+* 1 V. At l=80u the law error at ff and 105 C fell by 0.03 %, but the gate
+* area slowed the start-up past 20 us.
+xnib_1 ib ib vss vss sg13_hv_nmos w=16u l=40u
+xnib_2 ib ib vss vss sg13_hv_nmos w=16u l=40u
+xnib_3 ib ib vss vss sg13_hv_nmos w=16u l=40u
+xnib_4 ib ib vss vss sg13_hv_nmos w=16u l=40u
+xnbias_1 n2 ib vss vss sg13_hv_nmos w=16u l=40u
+xnbias_2 n2 ib vss vss sg13_hv_nmos w=16u l=40u
+xnbias_3 n2 ib vss vss sg13_hv_nmos w=16u l=40u
 
 * reference side, Pc and Pd at IB
 xpc n1 n1 vdd vdd sg13_hv_pmos w=3u l=24u
@@ -34,14 +35,14 @@ xpcas isq n2 ncopy ncopy sg13_hv_pmos w=20u l=2u
 
 * i2b termination and 2IB sink, 3 of 4 units. The output sits between 0.3 V
 * and 0.8 V against the diode's 0.7 V, which leaves the sink about 0.5 % under
-* its ratio at ff and 105 C (l=80u, a little more at l=40u).
-xni2b_1 i2b i2b vss vss sg13_hv_nmos w=8u l=80u
-xni2b_2 i2b i2b vss vss sg13_hv_nmos w=8u l=80u
-xni2b_3 i2b i2b vss vss sg13_hv_nmos w=8u l=80u
-xni2b_4 i2b i2b vss vss sg13_hv_nmos w=8u l=80u
-xnsink_1 isq i2b vss vss sg13_hv_nmos w=8u l=80u
-xnsink_2 isq i2b vss vss sg13_hv_nmos w=8u l=80u
-xnsink_3 isq i2b vss vss sg13_hv_nmos w=8u l=80u
+* its ratio at ff and 105 C.
+xni2b_1 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
+xni2b_2 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
+xni2b_3 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
+xni2b_4 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
+xnsink_1 isq i2b vss vss sg13_hv_nmos w=8u l=40u
+xnsink_2 isq i2b vss vss sg13_hv_nmos w=8u l=40u
+xnsink_3 isq i2b vss vss sg13_hv_nmos w=8u l=40u
 
 * wire loads
 xwn2 n2 vss cparasitic c=5f

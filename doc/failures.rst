@@ -93,6 +93,8 @@ Most of it is a constant part. The 2IB sink runs with its drain at 0.3 V to
 0.8 V against its diode's 0.7 V and came out 0.46 % under its ratio, and the
 bias copy 0.17 % over.
 
-Fix: longer sinks (l=80u) and loop devices at 3u by 24u bring it to 0.96 %.
-A cascode on the i2b diode, tried first, left the diode in triode and made it
-worse.
+Fix: loop devices at 3u by 24u bring it to 0.99 %. Longer sinks (l=80u) took
+it to 0.96 %, but their gate area slowed the start-up to 24 us and cut the
+supply rejection at slow_cold and 3.0 V to 44.6 dB, so they were taken out
+again. A cascode on the i2b diode, tried first, left the diode in triode and
+made the error worse.
