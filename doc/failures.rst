@@ -43,7 +43,8 @@ Fix, in three parts:
   point, solved with the bipolars conducting, and fails a run that never
   enters or leaves its 1 % band, or whose operating point has the bipolars off.
 
-The startup bench at tt now settles in 6 to 10 us after the ramp.
+The startup bench at tt then settled in 6 to 10 us after the ramp. The leak
+fix described below slowed it to 10 to 16 us.
 
 Trim steps above 2.5 mV
 -----------------------

@@ -64,8 +64,8 @@ Rows not met or not built are listed in `signoff/pending`, which CI prints.
 | vref | output | 0.600 V, drives 2 pF and no DC load |
 | trim0 to trim5 | input | static 3.3 V CMOS trim code, trim0 the least significant; open pins read code 32 through 2 Mohm pulls |
 
-Raising the code raises VREF by about 2.1 mV a step, with the output at 0.535 V at code 0
-and 0.664 V at code 63 (tt, 27 C). The trim pins drive the switch gates directly, so a pin
+Raising the code raises VREF by about 2.1 mV a step, with the output at 0.534 V at code 0
+and 0.664 V at code 63 (trim bench, tt, 27 C). The trim pins drive the switch gates directly, so a pin
 driven against its pull draws about 1.6 uA.
 
 ## Cells
