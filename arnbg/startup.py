@@ -5,13 +5,10 @@ import sys
 from pathlib import Path
 
 from arnbg.measure import read_wrdata, settle_time
+from arnbg.sweep import RUNNING_MIN_V
 
 RAMP_END_S = 10e-6
 BAND = 0.01
-
-# Q2's share of the G2 drop is VT ln 8, 42 mV at -40 C and none with the
-# bipolars off, so 20 mV tells a conducting core from a stuck one.
-RUNNING_MIN_V = 0.020
 
 
 def settle_us(path):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """arnbg trim bench: production trim at 3.3 V and 27 C, then the trimmed part over temperature."""
 
-import math
 import os
 import subprocess
 import sys
@@ -10,13 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from arnbg import sweep as sweep_run  # noqa: E402
 from arnbg import trim  # noqa: E402
 from arnbg.measure import box_tc_ppm, trim_steps  # noqa: E402
 
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 TEMPS = (-40, 105, 5)
-RUNNING_MIN_V = 0.020
 
 
 class BenchError(Exception):
@@ -63,42 +62,15 @@ def set_code(code, high):
 
 
 def sweep(code, temps):
-    start, stop, step = temps
-    return f"""dc temp {start} {stop} {step}
-let sweep = "temp-sweep"
-let output = v(vref)
-let running = v(xdut.b) - v(xdut.b2)
-echo temp {code} $&sweep
-echo vref {code} $&output
-echo running {code} $&running"""
+    return sweep_run.commands(code, *temps)
 
 
 def read_points(name, text):
     """(code, temp, vref, running) from the echo lines of one run, in order."""
-    lines = {"temp": [], "vref": [], "running": []}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] in lines:
-            try:
-                code = int(words[1])
-                values = [float(word) for word in words[2:]]
-            except (IndexError, ValueError):
-                raise BenchError(f"{name}.log: unreadable line {line!r}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise BenchError(f"{name}.log: value is not finite in {line!r}")
-            lines[words[0]].append((code, values))
-
-    counts = {key: len(value) for key, value in lines.items()}
-    if not any(counts.values()):
-        raise BenchError(f"{name}.log: no temp, vref or running line")
-    if len(set(counts.values())) != 1:
-        raise BenchError(f"{name}.log: unequal numbers of temp, vref and running lines {counts}")
-    points = []
-    for (code, temps), (code_v, vrefs), (code_r, running) in zip(*lines.values()):
-        if not code == code_v == code_r or not len(temps) == len(vrefs) == len(running) > 0:
-            raise BenchError(f"{name}.log: temp, vref and running lines of code {code} do not match")
-        points += [(code, *values) for values in zip(temps, vrefs, running)]
-    return points
+    try:
+        return sweep_run.read(text)
+    except ValueError as error:
+        raise BenchError(f"{name}.log: {error}") from None
 
 
 def run(folder, name, text):
@@ -109,13 +81,13 @@ def run(folder, name, text):
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
 
-    points = []
-    for code, temp, vref, running in read_points(name, result.stdout):
-        if running < RUNNING_MIN_V:
-            raise BenchError(f"{name}: core not running at code {code}, {temp:g} C "
-                             f"({running * 1e3:.1f} mV across G2)")
-        points.append((code, temp, vref))
-    return points
+    points = read_points(name, result.stdout)
+    stuck = sweep_run.stuck(points)
+    if stuck:
+        code, temp, running = stuck[0]
+        raise BenchError(f"{name}: core not running at code {code}, {temp:g} C "
+                         f"({running * 1e3:.1f} mV across G2)")
+    return [(code, temp, vref) for code, temp, vref, _ in points]
 
 
 def main():

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from arnbg import sweep
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LOG = (CASES / "trim_echo.log").read_text()
@@ -115,3 +117,21 @@ def pin_levels(text):
 def test_set_code_bit_order(code, high_bits):
     levels = pin_levels(bench.set_code(code, 1.8))
     assert levels == {f"vpin{bit}": 1.8 if bit in high_bits else 0.0 for bit in range(6)}
+
+
+# A stuck core, told by the drop across G2
+
+def test_stuck_names_only_points_below_the_running_limit():
+    points = [(32, -40.0, 0.30, 0.0001), (32, 27.0, 0.60, 0.042), (32, 105.0, 0.60, 0.019)]
+
+    assert sweep.stuck(points) == [(32, -40.0, 0.0001), (32, 105.0, 0.019)]
+    assert sweep.stuck(list(reversed(points))) == [(32, 105.0, 0.019), (32, -40.0, 0.0001)]
+
+
+def test_sweep_commands_tag_every_echo_line_with_the_code():
+    lines = sweep.commands(17, -40, 105, 5).splitlines()
+
+    assert lines[0] == "dc temp -40 105 5"
+    assert [line.split()[:2] for line in lines if line.startswith("echo")] == [
+        ["echo", "temp"], ["echo", "vref"], ["echo", "running"]]
+    assert all(line.split()[2] == "17" for line in lines if line.startswith("echo"))

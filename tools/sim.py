@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from arnbg import trim  # noqa: E402
+from arnbg import sweep, trim  # noqa: E402
 from arnbg.measure import box_tc_ppm  # noqa: E402
 
 CELLS = ["arnbg_qarray", "arnbg_rnet", "arnbg_trimsw", "arnbg_mirror", "arnbg_amp",
@@ -19,9 +19,6 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 PASSIVES = ["typ", "bcs", "wcs"]
 VDD_RANGE = (2.5, 3.6)
 TEMP_RANGE = (-55.0, 125.0)
-
-# Q2's share of the G2 drop is VT ln 8, 42 mV at -40 C and none with the bipolars off
-RUNNING_MIN_V = 0.020
 
 
 class SimError(Exception):
@@ -94,14 +91,6 @@ meas tran dvbe_avg avg dvbe from=115u to=120u
 let idd_ua = -idd_avg * 1e6
 echo result $&vref_avg $&vref_pp $&idd_ua $&dvbe_avg"""
 
-SWEEP = """dc temp -40 105 5
-let sweep = "temp-sweep"
-let output = v(vref)
-let running = v(xdut.b) - v(xdut.b2)
-echo temps $&sweep
-echo vrefs $&output
-echo running $&running"""
-
 
 def run(args, name, analysis):
     folder = ROOT / "build" / "sim" / f"{args.corner}_{args.temp:g}C_{args.vdd:g}V_code{args.trim}"
@@ -132,7 +121,7 @@ def settled(args):
     if len(values) != 4:
         raise SimError(f"{log}: expected four values on the result line")
     vref, ripple, idd, running = values
-    if running < RUNNING_MIN_V:
+    if running < sweep.RUNNING_MIN_V:
         raise SimError(f"core not running: {running * 1e3:.1f} mV across G2, VREF {vref:.4f} V")
     if ripple > 1e-3:
         raise SimError(f"VREF has not settled, {ripple * 1e3:.2f} mV peak to peak at the end")
@@ -141,16 +130,19 @@ def settled(args):
 
 
 def sweep_tc(args):
-    text, log = run(args, "sweep_tc", SWEEP)
-    temps = line_values(text, "temps", log)
-    vrefs = line_values(text, "vrefs", log)
-    running = line_values(text, "running", log)
-    if not len(temps) == len(vrefs) == len(running) == 30:
-        raise SimError(f"{log}: expected 30 temperature points")
-    stuck = [temp for temp, value in zip(temps, running) if value < RUNNING_MIN_V]
+    text, log = run(args, "sweep_tc", sweep.commands(args.trim, -40, 105, 5))
+    try:
+        points = sweep.read(text)
+    except ValueError as error:
+        raise SimError(f"{log}: {error}") from None
+    if len(points) != 30:
+        raise SimError(f"{log}: expected 30 temperature points, got {len(points)}")
+    stuck = sweep.stuck(points)
     if stuck:
-        raise SimError(f"core not running at {', '.join(f'{temp:g}' for temp in stuck)} C")
+        raise SimError(f"core not running at {', '.join(f'{temp:g}' for _, temp, _ in stuck)} C")
 
+    temps = [temp for _, temp, _, _ in points]
+    vrefs = [vref for _, _, vref, _ in points]
     print("temp_c  vref_v")
     for temp, vref in zip(temps, vrefs):
         print(f"{temp:6.1f}  {vref:.6f}")
