@@ -110,6 +110,9 @@ def main():
     # Production trim from codes 32 and 0, then the check at the chosen code. Where the
     # three readings choose another code, that code is taken and checked in turn.
     readings = [(trim.NOMINAL_CODE, nominal), (0, table[0])]
+    vc_v, vp_v = trim.fit_readings(readings, TRIM_TEMP)
+    miss = max(abs(trim.model_vref(trim.g(c), TRIM_TEMP, vc_v, vp_v) - v) for c, v in table.items())
+    print(f"trim: the law fitted to codes 32 and 0 misses the 64-code table by at most {miss * 1e3:.3f} mV")
     result = trim.choose_code(readings, TRIM_TEMP)
     for _ in range(2):
         readings.append((result.code, table[result.code]))

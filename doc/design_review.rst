@@ -25,7 +25,7 @@ Plan review
      - breaks vref_sigma
      - Every site of the array is nine parallel instances (Q1 9, Q2 72), Q3
        is nine. No ``m=`` on a matched device.
-     - vref_sigma (1.4 % over 30 samples at tt). The array's own VBE spread
+     - vref_sigma (1.41 % over 30 samples at tt, signoff run). The array's own VBE spread
        bench is not built yet (pending).
    * - 2
      - VREF goes as G2, and binary series segments make R2, not G2, linear

@@ -67,8 +67,9 @@ the current that G2 draws. Fitted to codes 0 and 32, that model missed code 63
 by 2.5 mV.
 
 Fix: the model's g^2 term is the simulated curvature of the code law at 27 C
-(codes 0, 32 and 63 at tt), scaled as T^2. It now fits all 64 codes at tt
-within 0.05 mV.
+(codes 0, 32 and 63 at tt), scaled as T^2. Fitted to codes 32 and 0, it now
+misses none of the 64 codes by more than 0.052 mV (trim bench at tt, 27 C,
+its fit line).
 
 Start-up injection leaking into the amplifier at ss, 105 C, 3.6 V
 ------------------------------------------------------------------
@@ -85,6 +86,27 @@ Fix: an 8 Mohm rhigh across the diode of the injection mirror takes the leak
 before the copies conduct, and a PMOS diode keeps the injection drains off the
 rail, so their gate-drain voltage stays under 3.3 V. The same corner now gives
 7.6 ppm/C, and start-up stays under 17 us at every corner.
+
+Gate-source voltage above 3.3 V at ff, 105 C
+---------------------------------------------
+
+After the 8 Mohm shunt went in, the vref bench at fast_hot read vgs_max 3.45 V:
+with the injection mirror's diode shunted, the injection devices left
+conducting pulled their drains to the rail, and their gate-drain voltage
+rose past the project's 3.3 V row.
+
+Fix: the PMOS diode xpn, in series with the injection drains, keeps them a
+threshold below the rail. The vref bench at fast_hot now reads 3.18 V, the
+largest of any corner (signoff run).
+
+Loop bench calling a running core stuck
+---------------------------------------
+
+The loop and psrr benches first showed the core running by va above 0.5 V.
+At fast_hot, where VBE is lowest, va sat below 0.5 V on a core that was
+running, and the bench reported it stuck. It was the bench, not the circuit, that was wrong: the check is
+now the drop across G2 above 20 mV, Q2's share of which is VT ln 8 in a
+running core and none in a stuck one.
 
 Squarer error above 1 % of 2IB at ff, 105 C
 -------------------------------------------

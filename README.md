@@ -2,7 +2,7 @@
 
 arnbg is a trimmed, curvature-corrected 0.600 V voltage reference for the 3.3 V analog
 domain, built on IHP SG13G2 with sg13_hv MOS devices, npn13G2 bipolars and rppd resistors.
-It runs from 3.0 to 3.6 V and -40 to 105 C and draws 27.5 uA at typical.
+It runs from 3.0 to 3.6 V and -40 to 105 C and draws 27.5 uA at typical (vref bench, tt, signoff run).
 
 A Banba core sums a VBE current and a PTAT current in R3, so the output can sit well below
 the bandgap voltage. A two-stage amplifier forces the two core nodes equal and drives the
@@ -66,7 +66,7 @@ Rows not met or not built are listed in `signoff/pending`, which CI prints.
 
 Raising the code raises VREF by about 2.1 mV a step, with the output at 0.534 V at code 0
 and 0.664 V at code 63 (trim bench, tt, 27 C). The trim pins drive the switch gates directly, so a pin
-driven against its pull draws about 1.6 uA.
+driven against its pull draws 3.3 V over 2 Mohm, 1.65 uA (calculated, not simulated).
 
 ## Cells
 
