@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only
 the specification and the plan, and a second reading later added four cases.
 Each finding below is kept with the fix we made and the run that covers it.
-Where the cover is not built yet, the item is in ``signoff/pending``.
+Where the cover is not built yet, the item is in ``signoff/pending``. Figures in
+the failing-case column are the reviewers' own estimates, not runs of ours;
+figures in the covered-by column come from the signoff run.
 
 Plan review
 -----------
@@ -25,8 +27,8 @@ Plan review
      - breaks vref_sigma
      - Every site of the array is nine parallel instances (Q1 9, Q2 72), Q3
        is nine. No ``m=`` on a matched device.
-     - vref_sigma (1.41 % over 30 samples at tt, signoff run). The array's own VBE spread
-       bench is not built yet (pending).
+     - vref_sigma (1.41 % over 30 samples at tt, signoff run). The array's
+       own VBE spread bench is not built yet (pending).
    * - 2
      - VREF goes as G2, and binary series segments make R2, not G2, linear
        in code. Code 32 then misses 0.600 V or the steps grow to 3.8 mV.

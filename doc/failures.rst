@@ -33,12 +33,12 @@ stuck at 0.3 V counted as settled.
 Fix, in three parts:
 
 - R1B is 5 % below R1A. With both bipolars off the nodes are plain
-  resistors, so VB sits below VA at any current down to about 0.3 uA a branch
-  and the amplifier always drives the core up, whatever its offset.
-- The start-up pulls about 4 uA from the master through eight copies of a
-  0.5 uA bootstrap, steals from node b, and pushes current into o1 until
-  release. The release is a 1:1 copy of the sense output, so the pulls fade
-  as the core passes about half its current.
+  resistors, so VB sits below VA at any current with the bipolars off, and
+  the amplifier always drives the core up, whatever its offset.
+- By design, the start-up pulls about 4 uA from the master through eight
+  copies of a 0.5 uA bootstrap, steals from node b, and pushes current into
+  o1 until release. The release is a 1:1 copy of the sense output, so the
+  pulls fade as the core passes about half its current.
 - The startup bench takes the final value from the same sample's operating
   point, solved with the bipolars conducting, and fails a run that never
   enters or leaves its 1 % band, or whose operating point has the bipolars off.
@@ -56,7 +56,8 @@ from 7 to 8 fell to 1.39 mV (trim bench at tt).
 
 Fix: the three segments and the three switched legs were sized together
 against the VREF table of every code, with G2 at code 32 held. The largest
-step is now 2.2 mV and both ends of the range stay above 10 %.
+step is now 2.2 mV and both ends of the range stay above 10 % (trim bench at
+every corner, signoff run).
 
 Trim law without the core's own curvature
 -----------------------------------------
@@ -64,7 +65,7 @@ Trim law without the core's own curvature
 The first trim model took the T^2 term of the squarer as the whole curvature
 of VREF in g. The core adds its own, of the other sign, because VBE rises with
 the current that G2 draws. Fitted to codes 0 and 32, that model missed code 63
-by 2.5 mV.
+by 2.5 mV (trim bench at tt).
 
 Fix: the model's g^2 term is the simulated curvature of the code law at 27 C
 (codes 0, 32 and 63 at tt), scaled as T^2. Fitted to codes 32 and 0, it now
@@ -77,15 +78,17 @@ Start-up injection leaking into the amplifier at ss, 105 C, 3.6 V
 The trim bench at slow_cold and 3.6 V gave a box TC of 32 ppm/C, with VREF
 rising 3 mV above 90 C. At that corner the bootstrap current nearly equals the
 sense copy, so the start-up's gate node rests near 0.3 V instead of near
-zero, and the devices that push current into o1 leak a few nA. Into the first
-stage's output that is an input offset of 0.5 mV, which grows with supply and
-temperature. A second release copy pulled the gate node down but slowed the
-start-up past 20 us.
+zero, and the devices that push current into o1 leak. Into the first stage's
+output that acts as an input offset, about 0.5 mV (the 3 mV at VREF over the
+offset gain of 5.5), which grows with supply and temperature. A second
+release copy pulled the gate node down but slowed the startup bench past
+20 us.
 
 Fix: an 8 Mohm rhigh across the diode of the injection mirror takes the leak
 before the copies conduct, and a PMOS diode keeps the injection drains off the
-rail, so their gate-drain voltage stays under 3.3 V. The same corner now gives
-7.6 ppm/C, and start-up stays under 17 us at every corner.
+rail, so their gate-drain voltage stays under 3.3 V. The trim bench at the same
+corner now gives 7.6 ppm/C, and the startup bench stays under 17 us at every
+corner (signoff run).
 
 Gate-source voltage above 3.3 V at ff, 105 C
 ---------------------------------------------
@@ -104,20 +107,21 @@ Loop bench calling a running core stuck
 
 The loop and psrr benches first showed the core running by va above 0.5 V.
 At fast_hot, where VBE is lowest, va sat below 0.5 V on a core that was
-running, and the bench reported it stuck. It was the bench, not the circuit, that was wrong: the check is
-now the drop across G2 above 20 mV, Q2's share of which is VT ln 8 in a
-running core and none in a stuck one.
+running, and the bench reported it stuck. It was the bench, not the circuit,
+that was wrong: the check is now the drop across G2 above 20 mV, Q2's share of
+which is VT ln 8 in a running core and none in a stuck one.
 
 Squarer error above 1 % of 2IB at ff, 105 C
 -------------------------------------------
 
 The squarer bench at fast_hot gave 1.03 % of 2IB for Iin from 1.2IB to 3.2IB.
 Most of it is a constant part. The 2IB sink runs with its drain at 0.3 V to
-0.8 V against its diode's 0.7 V and came out 0.46 % under its ratio, and the
-bias copy 0.17 % over.
+0.8 V against its diode's 0.7 V and came out under its ratio, and the bias
+copy over.
 
-Fix: loop devices at 3u by 24u bring it to 0.99 %. Longer sinks (l=80u) took
-it to 0.96 %, but their gate area slowed the start-up to 24 us and cut the
-supply rejection at slow_cold and 3.0 V to 44.6 dB, so they were taken out
-again. A cascode on the i2b diode, tried first, left the diode in triode and
-made the error worse.
+Fix: loop devices at 3u by 24u bring it to 0.99 % (squarer bench at fast_hot,
+signoff run). Longer sinks (l=80u) took it to 0.96 % on the same bench, but
+their gate area slowed the startup bench to 24 us and cut the psrr bench at
+slow_cold and 3.0 V to 44.6 dB, so they were taken out again. A cascode on
+the i2b diode, tried first, left the diode in triode and made the error
+worse.
