@@ -2,13 +2,13 @@
 """arnbg trim bench: production trim at 3.3 V and 27 C, then the trimmed part over temperature."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from arnbg import ngspice  # noqa: E402
 from arnbg import sweep as sweep_run  # noqa: E402
 from arnbg import trim  # noqa: E402
 from arnbg.measure import box_tc_ppm, trim_steps  # noqa: E402
@@ -74,14 +74,13 @@ def read_points(name, text):
 
 
 def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}), see {name}.log")
+    # signoff gives the run its .spiceinit
+    try:
+        stdout = ngspice.run(folder, name, text, init=False)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
-    points = read_points(name, result.stdout)
+    points = read_points(name, stdout)
     stuck = sweep_run.stuck(points)
     if stuck:
         code, temp, running = stuck[0]
@@ -110,10 +109,10 @@ def main():
     # Production trim from codes 32 and 0, then the check at the chosen code. Where the
     # three readings choose another code, that code is taken and checked in turn.
     readings = [(trim.NOMINAL_CODE, nominal), (0, table[0])]
-    vc_v, vp_v = trim.fit_readings(readings, TRIM_TEMP)
-    miss = max(abs(trim.model_vref(trim.g(c), TRIM_TEMP, vc_v, vp_v) - v) for c, v in table.items())
-    print(f"trim: the law fitted to codes 32 and 0 misses the 64-code table by at most {miss * 1e3:.3f} mV")
     result = trim.choose_code(readings, TRIM_TEMP)
+    miss = max(abs(trim.model_vref(trim.g(c), TRIM_TEMP, result.vc_v, result.vp_v) - v)
+               for c, v in table.items())
+    print(f"trim: the law fitted to codes 32 and 0 misses the 64-code table by at most {miss * 1e3:.3f} mV")
     for _ in range(2):
         readings.append((result.code, table[result.code]))
         again = trim.choose_code(readings, TRIM_TEMP)

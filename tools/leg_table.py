@@ -2,15 +2,16 @@
 """Write arnbg/legs.py from ngspice operating points of the trim network cells."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from arnbg import ngspice  # noqa: E402
+
 CELLS = [ROOT / "design" / "arnbg_rnet.spice", ROOT / "design" / "arnbg_trimsw.spice"]
 OUTPUT = ROOT / "arnbg" / "legs.py"
 
@@ -68,12 +69,13 @@ def port_node(key, cell, port, high, read):
 
 
 def deck():
+    models = ngspice.kit_folder() / "models"
     lines = ["arnbg trim network leg table, tt, 27 C"]
     lines += [f".include {cell}" for cell in CELLS]
     lines += [
-        ".lib cornerRES.lib res_typ",
-        ".lib cornerMOShv.lib mos_tt",
-        ".lib cornerCAP.lib cap_typ",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerCAP.lib cap_typ",
         ".temp 27",
         f"vlow low 0 {V_LOW}",
         f"vgate gate 0 {V_GATE}",
@@ -92,32 +94,19 @@ def deck():
 
 
 def run_ngspice(text):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise LegTableError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise LegTableError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise LegTableError(f"no ngspice init file at {spiceinit}")
     for cell in CELLS:
         if not cell.is_file():
             raise LegTableError(f"cell file {cell} is missing")
 
     with tempfile.TemporaryDirectory(prefix="leg_table_") as folder:
-        shutil.copy(spiceinit, Path(folder) / ".spiceinit")
-        (Path(folder) / "legs.cir").write_text(text)
-        env = dict(os.environ, PDK="ihp-sg13g2")
+        log_path = Path(folder) / "legs.log"
         try:
-            done = subprocess.run([ngspice, "-b", "legs.cir"], cwd=folder, env=env,
-                                  capture_output=True, text=True, timeout=300)
-        except subprocess.TimeoutExpired:
-            raise LegTableError("ngspice did not finish within 300 s") from None
+            ngspice.run(folder, "legs", text)
+        except ngspice.NgspiceError as error:
+            log = log_path.read_text() if log_path.is_file() else ""
+            raise LegTableError(f"{error}\n{log}") from None
+        log = log_path.read_text()
 
-    log = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise LegTableError(f"ngspice exited with {done.returncode}:\n{log}")
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if errors:
         raise LegTableError("ngspice reported errors:\n" + "\n".join(errors))
@@ -163,7 +152,7 @@ def legs_module(values):
 def main():
     try:
         values = resistances(run_ngspice(deck()))
-    except LegTableError as error:
+    except (LegTableError, ngspice.NgspiceError) as error:
         print(f"leg_table: {error}", file=sys.stderr)
         return 1
 

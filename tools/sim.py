@@ -2,15 +2,13 @@
 """Run the whole arnbg reference at one corner: settled VREF and supply current, or a TC sweep."""
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from arnbg import sweep, trim  # noqa: E402
+from arnbg import ngspice, sweep, trim  # noqa: E402
 from arnbg.measure import box_tc_ppm  # noqa: E402
 
 CELLS = ["arnbg_qarray", "arnbg_rnet", "arnbg_trimsw", "arnbg_mirror", "arnbg_amp",
@@ -36,7 +34,7 @@ def number(text, name, low, high):
 
 
 def header(args):
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models = ngspice.kit_folder() / "models"
     return "\n".join([
         f".lib {models}/cornerMOSlv.lib mos_{args.corner}",
         f".lib {models}/cornerMOShv.lib mos_{args.corner}",
@@ -47,13 +45,6 @@ def header(args):
         ".option reltol=1e-4 method=gear",
         f".temp {args.temp}",
     ])
-
-
-def spiceinit():
-    osdi = sorted((Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise SimError("no OSDI models under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")
-    return "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]) + "\n"
 
 
 def deck(args, analysis):
@@ -94,15 +85,11 @@ echo result $&vref_avg $&vref_pp $&idd_ua $&dvbe_avg"""
 
 def run(args, name, analysis):
     folder = ROOT / "build" / "sim" / f"{args.corner}_{args.temp:g}C_{args.vdd:g}V_code{args.trim}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / f"{name}.sp").write_text(deck(args, analysis))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimError(f"ngspice failed (exit {result.returncode}), see {log}")
-    return result.stdout, log
+    try:
+        text = ngspice.run(folder, name, deck(args, analysis))
+    except ngspice.NgspiceError as error:
+        raise SimError(str(error)) from None
+    return text, folder / f"{name}.log"
 
 
 def line_values(text, key, log):
@@ -165,8 +152,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if "PDK_ROOT" not in os.environ:
-            raise SimError("PDK_ROOT is not set")
+        ngspice.kit_folder()
         args.temp = number(args.temp, "temperature", *TEMP_RANGE)
         args.vdd = number(args.vdd, "supply", *VDD_RANGE)
         try:
@@ -181,7 +167,7 @@ def main(argv=None):
         else:
             print(f"temperature {args.temp:g} C")
             settled(args)
-    except SimError as error:
+    except (SimError, ngspice.NgspiceError) as error:
         print(f"sim: {error}", file=sys.stderr)
         return 1
     return 0
