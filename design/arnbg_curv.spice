@@ -14,12 +14,14 @@ xq3_9 qc a vss vss npn13G2 Nx=1
 
 * Cascode on Q3. The squarer's input node sits 1.0 V to 2.1 V above vss and
 * Q3 is rated for 1.4 V collector-emitter, so the cascode holds the collector
-* at 0.5 V to 0.85 V, close to Q1's VBE.
+* at 0.31 V to 0.64 V, at most 0.18 V under Q1's VBE (105 C).
 xncas iin vcas qc vss sg13_hv_nmos w=2u l=10u
 
-* cascode bias, one mirror unit into a 4-unit diode under a 1-unit diode
+* Cascode bias, one mirror unit into a wide diode over a 4-unit diode. The
+* wide upper diode keeps vcas at 1.38 V to 1.89 V, low enough that xncas has
+* 0.13 V of margin at ss, 105 C, 3.0 V, where the squarer's input is lowest.
 xpbias vcas vg vdd vdd sg13_hv_pmos w=2u l=10u
-xnvcas vcas vcas nvcas vss sg13_hv_nmos w=2u l=10u
+xnvcas vcas vcas nvcas vss sg13_hv_nmos w=8u l=10u
 xnlow_1 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
 xnlow_2 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
 xnlow_3 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
@@ -35,7 +37,7 @@ xnk_4 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnk_5 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnkout pk isq vss vss sg13_hv_nmos w=2u l=10u
 
-* k*Isq into vref, about 0.08 uA, weak inversion is fine here
+* k Isq into vref, 56 to 158 nA over the box, weak inversion is fine here
 xpk pk pk vdd vdd sg13_hv_pmos w=2u l=10u
 xpkout vref pk vdd vdd sg13_hv_pmos w=2u l=10u
 
