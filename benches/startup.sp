@@ -30,6 +30,14 @@ let vref_op = v(vref)
 let dvbe_op = v(xdut.b) - v(xdut.b2)
 echo vref_final = $&vref_op
 echo dvbe_v = $&dvbe_op
+
+* Settled start-up current into the core: the pulls on vg and b and the
+* injection into o1
+let leak = abs(@n.xdut.xs.xnp_1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xs.xnp_2.nsg13_hv_nmos[ids])
+let leak = leak + abs(@n.xdut.xs.xnb.nsg13_hv_nmos[ids])
+let leak = leak + abs(@n.xdut.xs.xpo_1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xs.xpo_2.nsg13_hv_pmos[ids])
+let leak_na = leak * 1e9
+echo leak_na = $&leak_na
 tran 20n 100u
 let vfinal = 0*time + op1.vref_op
 let running = 0*time + op1.dvbe_op
