@@ -16,8 +16,8 @@ xnb b gs vss vss sg13_hv_nmos w=2u l=10u
 * Injection into o1, four times the bootstrap. The amplifier's second stage
 * then carries the start, so o1 is already near its operating point when the
 * pulls let go and the core does not park at part current. The cascode gate
-* sits at mid, 1.5 to 1.8 V, which keeps xno's drain under 1.2 V and every
-* gate here within 1.7 V of its drain once po rises to 3.5 V.
+* sits at mid, 1.5 to 1.8 V, which keeps xno's drain under 1.4 V and xnoc's
+* gate within 1.7 V of po when po rises to 3.5 V.
 xno_1 nc gs vss vss sg13_hv_nmos w=2u l=10u
 xno_2 nc gs vss vss sg13_hv_nmos w=2u l=10u
 xnoc po mid nc vss sg13_hv_nmos w=2u l=10u

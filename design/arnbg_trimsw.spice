@@ -1,8 +1,9 @@
 * arnbg_trimsw: trim switches and open-pin pulls
 .subckt arnbg_trimsw vdd vss trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5
 
-* Segment shorts, bits 0 to 2. Sources sit at Q2's VBE or above, so a 3.6 V pin
-* gives at most 3.1 V gate-source. Each stays under 0.3 % of the 47k fixed leg.
+* Segment shorts, bits 0 to 2. Sources sit at Q2's VBE or above, so a 3.6 V
+* pin gives at most 3.18 V gate-source (105 C). Each stays under 0.3 % of the
+* 47k fixed leg.
 xsw0 s0 trim0 s1 vss sg13_hv_nmos w=40u l=0.6u
 xsw1 s1 trim1 s2 vss sg13_hv_nmos w=40u l=0.6u
 xsw2 s2 trim2 b2 vss sg13_hv_nmos w=40u l=0.6u

@@ -125,3 +125,94 @@ their gate area slowed the startup bench to 24 us and cut the psrr bench at
 slow_cold and 3.0 V to 44.6 dB, so they were taken out again. A cascode on
 the i2b diode, tried first, left the diode in triode and made the error
 worse.
+
+Start-up that never fully let go, and a slow start with high-value resistors
+-----------------------------------------------------------------------------
+
+Two failures of the first start-up came from one cause. Its strength was a
+bootstrap current through rhigh, which matches nothing in the core, and its
+release was a 1:1 copy of the sense output against that current. Over the box
+the bootstrap spread 3:1, so at ff, rppd and rhigh bcs, 105 C and 3.6 V it
+nearly matched the sense copy and the gate node rested at 0.35 V. The pulls
+then drew a few nA from node b, which moved VREF and cut PSRR at 10 kHz to
+39.4 dB (psrr bench at fast_hot_crossed, 105 C, 3.6 V). At the weak end
+(slow_cold_crossed, -40 C, 3.0 V) the pulls held the core at 27 % of its
+current from 11 to 25 us while the amplifier's output o1 climbed from zero at
+36 mV/us, and the startup bench settled in 26.2 us. The 8 Mohm shunt across
+the injection mirror had hidden the first symptom and weakened the start.
+
+Fix: the bootstrap is rppd, so it follows the core current over the rppd
+corners (1.85 to 2.80 uA, 2.1 to 2.6 times the sense copy). The start now acts
+mainly through o1, four times the bootstrap into the amplifier's second stage,
+so o1 is near its operating point when the pulls let go. The release mirrors
+the sense unit six times, which lets go at 30 to 50 % of the core current and
+settles with 2.3 times the bootstrap available, so the gate node rests at 43
+to 76 mV. The shunt is gone. An operating-point sweep of the box (every MOS
+corner with both passive sets, -40 and 105 C, 3.0 and 3.6 V) gives at most
+0.11 nA from the start-up into the core, and the startup bench settles in
+12.4 us at worst (slow_cold_crossed, -40 C, 3.0 V). The project's row
+startup_leak holds the settled current under 1 nA.
+
+The same waveforms showed the last few microseconds of the start spent on the
+squarer: its ib node then carried 4,480 um2 of gate (8,400 um2 after the
+headroom fix below) and charges from one mirror unit, so the k Isq term
+arrives after the core has settled.
+
+Squarer out of headroom when slow and hot
+-----------------------------------------
+
+At ss, rppd bcs, 105 C and 3.0 V the squarer's n2 sits two PMOS drops below
+vdd at 0.16 V. The IB sink was in triode there, IB followed the supply, and
+PSRR at 10 kHz was 41.0 dB (psrr bench at slow_cold, 105 C, 3.0 V). The Q3
+cascode and the mirror's xnvc were in triode at the same point.
+
+The loop devices need their overdrive (0.72 V there) for the square law. With
+ideal IB and 2IB sinks, the loop alone misses Iin^2/(8IB) by up to 0.89 % of
+2IB at ff and 105 C at its present size, and by 1.28 % at 3u by 20u, which
+would give n2 about 0.13 V more. The headroom therefore has to come from the
+sinks. Four attempts at the IB sink, with the loop kept at 3u by 24u (squarer
+bench at fast_hot, psrr bench at slow_cold, 105 C, 3.0 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - IB sink unit
+     - law_err_mid
+     - PSRR at 10 kHz
+   * - 16u by 40u (first cut)
+     - 0.99 %
+     - 41.0 dB
+   * - 40u by 10u
+     - 1.14 %
+     - 48.9 dB
+   * - 32u by 20u
+     - 1.05 %
+     - 46.6 dB
+   * - 24u by 30u
+     - 1.01 %
+     - 43.8 dB
+   * - 40u by 30u (kept)
+     - 1.016 %
+     - 45.8 dB
+
+A wide sink saturates lower but loses its ratio as n2 swings from 0.16 V to
+1.18 V with supply and corner, and that ratio error is the constant part of
+the law error. The 2IB sink at l=60u changed the law error by less than
+0.01 %. We kept 40u by 30u, which meets the specification's PSRR row and
+leaves the project's law_err_mid row missed by 0.016 % at fast_hot (pending,
+with this table as its record). Q3's cascode got a wider upper bias diode,
+which lowers vcas and gives it 0.13 V of margin at the same point.
+
+Gate voltage read before the circuit settled
+--------------------------------------------
+
+The vgs_max row read the vref bench's transient at 120 us, while the
+injection node was still rising, and at sf, 27 C and 3.6 V the injection
+device's gate-drain voltage reached 3.33 V at the operating point. The row now
+reads the bench's own operating point, solved with the bipolars conducting and
+written only where the core runs. The injection devices sit under an NMOS
+cascode whose gate is the bootstrap's midpoint, so their drains stay at or
+under 1.36 V. In an operating-point sweep of the box (every MOS corner with
+both passive sets, -40, 27 and 105 C, 3.0 and 3.6 V) the largest gate voltage
+is now the trim switch of bit 5, 3.18 V at 105 C and 3.6 V, where Q2's VBE
+under its source is lowest, and the injection devices' largest is 2.62 V.
