@@ -87,6 +87,4 @@ xq2_8_8 b2 b2 vss vss npn13G2 Nx=1
 xq2_8_9 b2 b2 vss vss npn13G2 Nx=1
 
 * wire loads
-xwa a vss cparasitic c=20f
-xwb2 b2 vss cparasitic c=40f
 .ends arnbg_qarray

@@ -45,7 +45,4 @@ xnsink_2 isq i2b vss vss sg13_hv_nmos w=8u l=40u
 xnsink_3 isq i2b vss vss sg13_hv_nmos w=8u l=40u
 
 * wire loads
-xwn2 n2 vss cparasitic c=5f
-xwiin iin vss cparasitic c=10f
-xwisq isq vss cparasitic c=10f
 .ends arnbg_squarer
