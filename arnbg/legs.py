@@ -8,9 +8,9 @@ LEGS = {
     "seg1": 1056.56,
     "seg2": 2076.53,
     # switched legs
-    "leg3": 574224.0,
-    "leg4": 287042.0,
-    "leg5": 144329.0,
+    "leg3": 574226.0,
+    "leg4": 287041.0,
+    "leg5": 144330.0,
     # NMOS switch on-resistance, gate at 3.3 V, source at 0.65 V
     "rsw0": 57.646,
     "rsw1": 57.646,

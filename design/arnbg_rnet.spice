@@ -26,17 +26,26 @@ xr2s0 s0 s1 vss rppd w=1u l=1.86u
 xr2s1 s1 s2 vss rppd w=1u l=3.84u
 xr2s2 s2 b2 vss rppd w=1u l=7.81u
 
-* switched legs of bits 3 to 5, 8, 16 and 32 units
-xr2l3 b l3 vss rppd w=1u l=2234.78u
-xr2l4 b l4 vss rppd w=1u l=1116.98u
-xr2l5 b l5 vss rppd w=1u l=561.5u
+* Switched legs of bits 3 to 5, 8, 16 and 32 units. They are drawn as series
+* units about as tall as R1 and R3, so the row stays square. Each added unit
+* brings two more 35 ohm contact ends, so the units are shortened to keep the
+* totals of l = 2234.78u, 1116.98u and 561.5u within 0.01 % at tt, 27 C.
+xr2l3_1 b r2l3_1 vss rppd w=1u l=279.11u
+xr2l3_2 r2l3_1 r2l3_2 vss rppd w=1u l=279.11u
+xr2l3_3 r2l3_2 r2l3_3 vss rppd w=1u l=279.11u
+xr2l3_4 r2l3_3 r2l3_4 vss rppd w=1u l=279.11u
+xr2l3_5 r2l3_4 r2l3_5 vss rppd w=1u l=279.11u
+xr2l3_6 r2l3_5 r2l3_6 vss rppd w=1u l=279.11u
+xr2l3_7 r2l3_6 r2l3_7 vss rppd w=1u l=279.11u
+xr2l3_8 r2l3_7 l3 vss rppd w=1u l=279.11u
+xr2l4_1 b r2l4_1 vss rppd w=1u l=279.04u
+xr2l4_2 r2l4_1 r2l4_2 vss rppd w=1u l=279.04u
+xr2l4_3 r2l4_2 r2l4_3 vss rppd w=1u l=279.04u
+xr2l4_4 r2l4_3 l4 vss rppd w=1u l=279.04u
+xr2l5_1 b r2l5_1 vss rppd w=1u l=280.615u
+xr2l5_2 r2l5_1 l5 vss rppd w=1u l=280.615u
 
 * R3 sets 0.600 V at code 32, where the G2 legs give zero slope
 xr3_1 vref r3_1 vss rppd w=1u l=293.05u
 xr3_2 r3_1 vss vss rppd w=1u l=293.05u
-
-* wire loads
-xwa a vss cparasitic c=10f
-xwb b vss cparasitic c=10f
-xwv vref vss cparasitic c=10f
 .ends arnbg_rnet
