@@ -5,13 +5,17 @@ TEMP ?= 27
 VDD ?= 3.3
 TRIM ?= 32
 
+PYTHON_EXE ?= /opt/eda/bin/python3
+KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+LAYOUT_CELLS := arnbg_qarray arnbg_rnet arnbg_squarer
+
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim sweep-tc test pytest signoff layout clean
+.PHONY: all setup sim sweep-tc test pytest signoff layout picture clean
 
 all: sim
 
@@ -41,9 +45,26 @@ signoff: setup
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@set -e; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config; done
 
-layout:
-	@echo "make layout: the drawn core is not built yet, see signoff/pending" >&2
-	@exit 1
+# Core GDS from the kit's PCells, then the kit's DRC on one thread, our own rule
+# measurements, and LVS with extraction. PYTHON_EXE must hold the klayout module.
+layout: setup
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(PYTHON_EXE) layout/core.py --out build/gds
+	@mkdir -p build/drc
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) $(KIT_DRC) --path=build/gds/$$cell.gds --topcell=$$cell --run_dir=build/drc/$$cell \
+			--mp=1 --density_thr=1 --no_density >build/drc/$$cell.log 2>&1 \
+			|| { grep -h "Violated\|ERROR" build/drc/$$cell.log; echo "DRC $$cell: failed, see build/drc/$$cell.log"; exit 1; }; \
+		grep -q "No DRC violations" build/drc/$$cell.log \
+			|| { echo "DRC $$cell: no verdict in build/drc/$$cell.log"; exit 1; }; \
+		echo "DRC $$cell: 0 errors"; \
+	done
+	$(PYTHON) -m arnbg.rules $(LAYOUT_CELLS:%=build/gds/%.gds)
+	@set -e; for cell in $(LAYOUT_CELLS); do signoff extract signoff/$$cell.toml $$cell; done
+
+# README picture of the drawn core
+picture:
+	cd layout && $(PYTHON_EXE) picture.py --out ../doc/core.png
 
 clean:
 	rm -rf build
