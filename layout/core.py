@@ -137,34 +137,41 @@ SITE_GAP = 2.4
 
 def draw_qarray(layout):
     block = Block(layout, "arnbg_qarray")
-    columns = [c * NPN_PITCH_X + (c // 3) * SITE_GAP for c in range(9)]
-    rows = [r * NPN_PITCH_Y for r in range(9)]
+    # sites of 3 x 3 instances, with a ring of dummies around the array
+    places = range(-1, 10)
+    columns = {c: c * NPN_PITCH_X + (c // 3) * SITE_GAP for c in places}
+    rows = {r: r * NPN_PITCH_Y for r in places}
 
     # Q1 fills the centre site, Q2 the eight around it
-    for r, y in enumerate(rows):
-        for c, x in enumerate(columns):
-            net = "a" if (r // 3, c // 3) == (1, 1) else "b2"
+    for r, y in rows.items():
+        for c, x in columns.items():
             block.place("npn13G2", NPN, x, y)
+            if r in (-1, 9) or c in (-1, 9):
+                # dummy: collector, base and emitter shorted on Metal1
+                block.box(METAL1, x - 0.35, y - 1.26, x + 0.35, y + 1.25)
+                continue
+            net = "a" if (r // 3, c // 3) == (1, 1) else "b2"
             # collector bar on top, base bar below; both go to the same net
             block.pin(x + 0.45, y + 1.13, net, f"above{r}")
             block.pin(x - 0.45, y - 1.14, net, f"below{r}")
 
-    # substrate ties between the site columns and at both sides
+    # substrate ties between the sites and between the array and its dummies
     middle = (NPN_PITCH_X + SITE_GAP) / 2 - 0.5
-    tie_xs = [columns[0] - middle - 1.0, columns[2] + middle, columns[5] + middle, columns[8] + middle]
-    bottom, top = rows[0] - 6.0, rows[-1] + 6.0
+    tie_xs = [columns[c] + middle for c in (-1, 2, 5, 8)]
+    bottom, top = rows[-1] - 4.0, rows[9] + 4.5
     for x in tie_xs:
         block.place("ptap1", {"w": "1u", "l": f"{top - bottom:.3f}u"}, x, bottom)
 
     # emitters: one Metal1 line a row, joined to the ties, which are vss
-    for y in rows:
-        block.box(METAL1, tie_xs[0] + 0.5, y - 0.3, tie_xs[-1] + 0.5, y + 0.3)
+    left, right = columns[-1] - 0.35, columns[9] + 0.35
+    for y in rows.values():
+        block.box(METAL1, left, y - 0.3, right, y + 0.3)
 
     channels = {}
-    for r, y in enumerate(rows):
-        channels[f"above{r}"] = (y + 2.0, +1)
-        channels[f"below{r}"] = (y - 2.0, -1)
-    block.route(channels, spine_right=tie_xs[0] - 1.5, ports=["a", "b2"])
+    for r in range(9):
+        channels[f"above{r}"] = (rows[r] + 2.0, +1)
+        channels[f"below{r}"] = (rows[r] - 2.0, -1)
+    block.route(channels, spine_right=left - 3.4, ports=["a", "b2"])
     block.label(METAL1, "vss", tie_xs[-1] + 0.5, (bottom + top) / 2)
     return block
 
