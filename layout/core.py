@@ -48,7 +48,7 @@ class Block:
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
     def place(self, name, params, x, y):
-        # IHP PCells are built one variant at a time, and each variant is reused
+        # IHP PCells must be built one variant at a time, so each variant is made once
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
@@ -124,7 +124,6 @@ class Block:
                 channel, y = next((c, y) for (c, name), y in track_y.items() if name == net)
                 x = min(px for px, py, name, ch in self.pins if name == net and ch == channel)
                 self.label(METAL2, net, x, y)
-        return track_y
 
 
 # arnbg_qarray
