@@ -35,14 +35,16 @@ xpcopy ncopy iin vdd vdd sg13_hv_pmos w=3u l=24u
 xpcas isq n2 ncopy ncopy sg13_hv_pmos w=20u l=2u
 
 * i2b termination and 2IB sink, 3 of 4 units. The sink's drain (isq, 0.55 V
-* to 0.73 V) sits below its diode (0.68 V to 0.90 V). At l=60u the law error
-* moved by less than 0.01 %, so the length stays at 40u.
+* to 0.73 V) sits below its diode (0.68 V to 0.90 V); at l=60u the law error
+* moved by less than 0.01 %, so the length stays at 40u. The sink units are
+* 0.19 % wider than the diode's, which centres the law error over Iin from
+* 1.2IB to 3.2IB: the loop itself bows up by 0.8 % of 2IB across that range.
 xni2b_1 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
 xni2b_2 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
 xni2b_3 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
 xni2b_4 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
-xnsink_1 isq i2b vss vss sg13_hv_nmos w=8u l=40u
-xnsink_2 isq i2b vss vss sg13_hv_nmos w=8u l=40u
-xnsink_3 isq i2b vss vss sg13_hv_nmos w=8u l=40u
+xnsink_1 isq i2b vss vss sg13_hv_nmos w=8.015u l=40u
+xnsink_2 isq i2b vss vss sg13_hv_nmos w=8.015u l=40u
+xnsink_3 isq i2b vss vss sg13_hv_nmos w=8.015u l=40u
 
 .ends arnbg_squarer

@@ -277,6 +277,14 @@ def interleave(first, second):
 def draw_mos(block, device, x, y, row):
     """One sg13_hv device with its gate contacted below and its own tie."""
     w, length = device["w"], device["l"]
+    tie = "ntap1" if device["pmos"] else "ptap1"
+
+    # A device wider than long and over 17 um long gets a second tie on its
+    # left, so no part of its channel is more than 20 um from a tie (LU.b).
+    if w > length > 17.0:
+        block.place(tie, {"w": "1u", "l": f"{w:g}u"}, x, y)
+        block.pin(x + 0.5, y + w / 2, device["body"], f"above{row}")
+        x += 2.6
     pcell = "pmosHV" if device["pmos"] else "nmosHV"
     block.place(pcell, {"w": f"{w:g}u", "l": f"{length:g}u", "ng": 1}, x, y)
     gate_left, gate_right = x + 0.34, x + 0.34 + length
@@ -298,7 +306,6 @@ def draw_mos(block, device, x, y, row):
 
     # The tie runs along the longer side, so that every part of the channel is
     # well within 20 um of it (LU.a and LU.b).
-    tie = "ntap1" if device["pmos"] else "ptap1"
     if length >= w:
         tie_left, tie_right = x + 1.0, x + length - 0.3
         block.place(tie, {"w": f"{tie_right - tie_left:g}u", "l": "1u"}, tie_left, y + w + 1.0)
