@@ -34,7 +34,7 @@ sim: setup
 sweep-tc: setup
 	$(PYTHON) tools/sim.py --corner $(CORNER) --vdd $(VDD) --trim $(TRIM) --sweep-tc
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q
