@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim sweep-tc test pytest signoff crossings layout picture clean
+.PHONY: all setup sim sweep-tc test pytest signoff crossings gds layout picture clean
 
 all: sim
 
@@ -58,9 +58,11 @@ crossings: setup
 
 # Core GDS from the kit's PCells, then the kit's DRC on one thread, our own rule
 # measurements, and LVS with extraction. PYTHON_EXE must hold the klayout module.
-layout: setup
+gds:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON_EXE) layout/core.py --out build/gds
+
+layout: setup gds
 	@mkdir -p build/drc
 	@set -e; for cell in $(LAYOUT_CELLS); do \
 		$(PYTHON_EXE) $(KIT_DRC) --path=build/gds/$$cell.gds --topcell=$$cell --run_dir=build/drc/$$cell \
