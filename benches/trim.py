@@ -45,7 +45,10 @@ vgnd vss 0 0
 
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
 cload vref vss 2p
-.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7
+* The core has a second, high-current solution of its DC equations. Starting the
+* solver near the working point of vg and o1 keeps every code's sweep on the
+* working one, which a nodeset on a and b alone did not in one sample of 30.
+.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.vg)={TRIM_VDD - 1.3:.2f} v(xdut.o1)=1.1
 
 .control
 set num_threads=1

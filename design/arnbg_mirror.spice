@@ -1,39 +1,45 @@
 * arnbg_mirror: core current mirror, cascoded outputs on vg
 .subckt arnbg_mirror vdd vss vg a b vref ib i2b tail sense vcn
 
-* Unit device is w=2u l=10u at about 1 uA: 1.26 V source-gate drop, 0.5 V
-* overdrive for matching. Cascodes are unit devices too, bodies on their
-* sources, so every main device sees the master's 1.26 V source-drain.
+* Unit device is w=2u l=10u at about 1 uA: 1.26 V source-gate drop, 0.57 V
+* overdrive at tt. Cascodes are unit devices, bodies on their sources.
 
-* master, two units, drain sunk by the amplifier
+* master, four units, drain sunk by the amplifier
 xm0_1 vg vg vdd vdd sg13_hv_pmos w=2u l=10u
 xm0_2 vg vg vdd vdd sg13_hv_pmos w=2u l=10u
+xm0_3 vg vg vdd vdd sg13_hv_pmos w=2u l=10u
+xm0_4 vg vg vdd vdd sg13_hv_pmos w=2u l=10u
+
+* Outputs a, b and vref are units scaled to 6u by 30u, same overdrive, nine
+* times the area. A ratio error between b and a or between vref and the core
+* is flat at VREF and the trim turns it into slope. b is the most sensitive,
+* because its extra current runs through G2.
 
 * node a, four units
-xma_1 xa vg vdd vdd sg13_hv_pmos w=2u l=10u
-xma_2 xa vg vdd vdd sg13_hv_pmos w=2u l=10u
-xma_3 xa vg vdd vdd sg13_hv_pmos w=2u l=10u
-xma_4 xa vg vdd vdd sg13_hv_pmos w=2u l=10u
+xma_1 xa vg vdd vdd sg13_hv_pmos w=6u l=30u
+xma_2 xa vg vdd vdd sg13_hv_pmos w=6u l=30u
+xma_3 xa vg vdd vdd sg13_hv_pmos w=6u l=30u
+xma_4 xa vg vdd vdd sg13_hv_pmos w=6u l=30u
 xca_1 a vc xa xa sg13_hv_pmos w=2u l=10u
 xca_2 a vc xa xa sg13_hv_pmos w=2u l=10u
 xca_3 a vc xa xa sg13_hv_pmos w=2u l=10u
 xca_4 a vc xa xa sg13_hv_pmos w=2u l=10u
 
 * node b, four units
-xmb_1 xb vg vdd vdd sg13_hv_pmos w=2u l=10u
-xmb_2 xb vg vdd vdd sg13_hv_pmos w=2u l=10u
-xmb_3 xb vg vdd vdd sg13_hv_pmos w=2u l=10u
-xmb_4 xb vg vdd vdd sg13_hv_pmos w=2u l=10u
+xmb_1 xb vg vdd vdd sg13_hv_pmos w=6u l=30u
+xmb_2 xb vg vdd vdd sg13_hv_pmos w=6u l=30u
+xmb_3 xb vg vdd vdd sg13_hv_pmos w=6u l=30u
+xmb_4 xb vg vdd vdd sg13_hv_pmos w=6u l=30u
 xcb_1 b vc xb xb sg13_hv_pmos w=2u l=10u
 xcb_2 b vc xb xb sg13_hv_pmos w=2u l=10u
 xcb_3 b vc xb xb sg13_hv_pmos w=2u l=10u
 xcb_4 b vc xb xb sg13_hv_pmos w=2u l=10u
 
 * output branch into R3, four units
-xmv_1 xv vg vdd vdd sg13_hv_pmos w=2u l=10u
-xmv_2 xv vg vdd vdd sg13_hv_pmos w=2u l=10u
-xmv_3 xv vg vdd vdd sg13_hv_pmos w=2u l=10u
-xmv_4 xv vg vdd vdd sg13_hv_pmos w=2u l=10u
+xmv_1 xv vg vdd vdd sg13_hv_pmos w=6u l=30u
+xmv_2 xv vg vdd vdd sg13_hv_pmos w=6u l=30u
+xmv_3 xv vg vdd vdd sg13_hv_pmos w=6u l=30u
+xmv_4 xv vg vdd vdd sg13_hv_pmos w=6u l=30u
 xcv_1 vref vc xv xv sg13_hv_pmos w=2u l=10u
 xcv_2 vref vc xv xv sg13_hv_pmos w=2u l=10u
 xcv_3 vref vc xv xv sg13_hv_pmos w=2u l=10u
@@ -57,15 +63,19 @@ xmt_2 tail vg vdd vdd sg13_hv_pmos w=2u l=10u
 * start-up sense copy, one unit
 xms sense vg vdd vdd sg13_hv_pmos w=2u l=10u
 
-* cascode biases: a unit copy into two stacked NMOS diodes gives vcn, about
-* 1.9 V above vss, for the amplifier's cascode; the lower diode pulls one
-* unit through two stacked PMOS diodes, so vc sits two source-gate drops
-* below vdd
+* Cascode biases: a unit copy into two stacked NMOS diodes gives vcn, about
+* 2.1 V above vss, for the amplifier's cascode. The lower diode pulls one unit
+* through two stacked PMOS diodes to set vc. The upper one, xpvc1, is five
+* units wide, so the main devices keep 0.94 V source-drain at tt rather than
+* a whole source-gate drop and vc sits high enough for xnvc. As units, xnvc
+* had no margin at ss, 105 C, 3.0 V. Least margins over the five corners at
+* -40 and 105 C, 3.0 and 3.6 V: mirror outputs 0.36 V, xnvc 0.32 V, xmbias
+* 0.31 V.
 xmbias vcn vg vdd vdd sg13_hv_pmos w=2u l=10u
 xnbias2 vcn vcn nbias vss sg13_hv_nmos w=2u l=10u
 xnbias nbias nbias vss vss sg13_hv_nmos w=2u l=10u
 xnvc vc nbias vss vss sg13_hv_nmos w=2u l=10u
-xpvc1 vc1 vc1 vdd vdd sg13_hv_pmos w=2u l=10u
+xpvc1 vc1 vc1 vdd vdd sg13_hv_pmos w=10u l=10u
 xpvc2 vc vc vc1 vc1 sg13_hv_pmos w=2u l=10u
 
 * vg follows vdd above the loop bandwidth
