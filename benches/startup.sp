@@ -36,6 +36,8 @@ echo dvbe_v = $&dvbe_op
 let leak = abs(@n.xdut.xs.xnp_1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xs.xnp_2.nsg13_hv_nmos[ids])
 let leak = leak + abs(@n.xdut.xs.xnb.nsg13_hv_nmos[ids])
 let leak = leak + abs(@n.xdut.xs.xpo_1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xs.xpo_2.nsg13_hv_pmos[ids])
+let leak = leak + abs(@n.xdut.xs.xpo_3.nsg13_hv_pmos[ids]) + abs(@n.xdut.xs.xpo_4.nsg13_hv_pmos[ids])
+let leak = leak + abs(@n.xdut.xs.xpib.nsg13_hv_pmos[ids])
 let leak_na = leak * 1e9
 echo leak_na = $&leak_na
 tran 20n 100u

@@ -198,10 +198,16 @@ bench at fast_hot, psrr bench at slow_cold, 105 C, 3.0 V):
 A wide sink saturates lower but loses its ratio as n2 swings from 0.16 V to
 1.18 V with supply and corner, and that ratio error is the constant part of
 the law error. The 2IB sink at l=60u changed the law error by less than
-0.01 %. We kept 40u by 30u, which meets the specification's PSRR row and
-leaves the project's law_err_mid row missed by 0.016 % at fast_hot (pending,
-with this table as its record). Q3's cascode got a wider upper bias diode,
-which lowers vcas and gives it 0.13 V of margin at the same point.
+0.01 %. We kept 40u by 30u, which meets the specification's PSRR row, and
+centred the law error instead: the loop itself bows up by about 0.8 % of 2IB
+across Iin from 1.2IB to 3.2IB, and the 2IB sink units are now 0.19 % wider
+than their diode's, which moves the error curve down by half its constant
+part. The project's law_err_mid row then reads 0.87 % at worst (squarer bench
+at slow_cold, signoff run, on the extracted squarer). Q3's cascode got a wider
+upper bias diode, which lowers vcas and gives it 0.12 V of margin at the same
+point. xnbias keeps 7 mV of margin at ss, rppd bcs, 105 C, 3.0 V
+(``tools/op_box.py``), which is what sets PSRR there; its sizing comment
+says so.
 
 Gate voltage read before the circuit settled
 --------------------------------------------
