@@ -24,7 +24,7 @@ xm vdd vss vg a b vref ib i2b tail sense vcn arnbg_mirror
 xa vdd vss a b vg tail vcn o1 arnbg_amp
 cload vref vss 2p
 
-* ib, i2b and sense loads, NMOS diodes as in the squarer and the start-up
+* ib, i2b and sense loads: NMOS diodes that stand in for the squarer and the start-up
 xnib ib ib vss vss sg13_hv_nmos w=16u l=40u
 xni2b i2b i2b vss vss sg13_hv_nmos w=8u l=40u
 xnsense sense sense vss vss sg13_hv_nmos w=2u l=10u
@@ -40,25 +40,26 @@ xnbias pbias pbias vss vss sg13_hv_nmos w=2u l=10u
 set num_threads=1
 set numdgt=8
 
-* Offset is the differential input that holds the loop, v(inp) - v(inn).
-* Each temperature is checked for a running core, VT ln 8 across G2.
-option temp=-40
-op
-let offset_m40_mv = (v(a) - v(b)) * 1e3
-let running_m40 = v(b) - v(b2)
-option temp=27
-op
+* Offset is the differential input that holds the loop, v(inp) - v(inn),
+* read at 27 C and at each end of two sweeps that start at 25 C and step
+* 5 C at a time, so each point starts from its neighbour's running state.
+* Each end is checked for a running core, VT ln 8 across G2.
+dc temp 27 27 1
 let offset_27_mv = (v(a) - v(b)) * 1e3
 let running_27 = v(b) - v(b2)
-option temp=105
-op
-let offset_105_mv = (v(a) - v(b)) * 1e3
-let running_105 = v(b) - v(b2)
+dc temp 25 -40 -5
+let last = length(v(a)) - 1
+let offset_m40_mv = (v(a)[last] - v(b)[last]) * 1e3
+let running_m40 = v(b)[last] - v(b2)[last]
+dc temp 25 105 5
+let last = length(v(a)) - 1
+let offset_105_mv = (v(a)[last] - v(b)[last]) * 1e3
+let running_105 = v(b)[last] - v(b2)[last]
 
-if (op1.running_m40 > 0.02) & (op2.running_27 > 0.02) & (running_105 > 0.02)
-  let drift_uv_per_c = (offset_105_mv - op1.offset_m40_mv) / 145 * 1e3
-  echo offset_m40_mv = $&op1.offset_m40_mv
-  echo offset_27_mv = $&op2.offset_27_mv
+if (dc1.running_27 > 0.02) & (dc2.running_m40 > 0.02) & (running_105 > 0.02)
+  let drift_uv_per_c = (offset_105_mv - dc2.offset_m40_mv) / 145 * 1e3
+  echo offset_m40_mv = $&dc2.offset_m40_mv
+  echo offset_27_mv = $&dc1.offset_27_mv
   echo offset_105_mv = $&offset_105_mv
   echo drift_uv_per_c = $&drift_uv_per_c
 else

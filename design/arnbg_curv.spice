@@ -19,7 +19,7 @@ xncas iin vcas qc vss sg13_hv_nmos w=2u l=10u
 
 * Cascode bias, one mirror unit into a wide diode over a 4-unit diode. The
 * wide upper diode keeps vcas at 1.38 V to 1.89 V, low enough that xncas has
-* 0.13 V of margin at ss, 105 C, 3.0 V, where the squarer's input is lowest.
+* 0.12 V of margin at ss, 105 C, 3.0 V, where the squarer's input is lowest.
 xpbias vcas vg vdd vdd sg13_hv_pmos w=2u l=10u
 xnvcas vcas vcas nvcas vss sg13_hv_nmos w=8u l=10u
 xnlow_1 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
@@ -37,7 +37,7 @@ xnk_4 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnk_5 isq isq vss vss sg13_hv_nmos w=2u l=10u
 xnkout pk isq vss vss sg13_hv_nmos w=2u l=10u
 
-* k Isq into vref, 56 to 158 nA over the box, weak inversion is fine here
+* k Isq into vref, 55 to 157 nA over the box, weak inversion is fine here
 xpk pk pk vdd vdd sg13_hv_pmos w=2u l=10u
 xpkout vref pk vdd vdd sg13_hv_pmos w=2u l=10u
 

@@ -35,7 +35,7 @@ xpib ib po vdd vdd sg13_hv_pmos w=2u l=10u
 * Release: the sense unit mirrored six times into gs. The start-up lets go at
 * 30 to 50 % of the core current, and settled xnrel can sink 2.3 times the
 * bootstrap, so it sits in triode and holds gs at 43 to 76 mV. The pulls and
-* the injection then leak 0.2 nA at most (fast_hot_crossed, 105 C, 3.6 V).
+* the injection then leak 0.33 nA at most (fast_hot_crossed, 105 C, 3.6 V).
 xnsn sense sense vss vss sg13_hv_nmos w=2u l=10u
 xnrel_1 gs sense vss vss sg13_hv_nmos w=2u l=10u
 xnrel_2 gs sense vss vss sg13_hv_nmos w=2u l=10u

@@ -144,3 +144,96 @@ Second reading
        PTAT term scaled as T and the g^2 term as T^2, against the design's
        own output there.
      - test of a part 24 mV high read at 85 C
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+A review of the first cut read the netlists and ran the circuit over the whole
+box: five MOS corners, both rppd and npn corners, -40, 27 and 105 C, 3.0 and
+3.6 V. Its figures in the failing-case column are the review's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff, rppd and rhigh bcs, 105 C, 3.6 V the rhigh bootstrap nearly
+       matched the 1:1 release, the gate node rested at 0.35 V and xnb drew
+       6 nA from b: 18.7 ppm/C trimmed and 39.4 dB at 10 kHz. At
+       slow_cold_crossed, -40 C, 3.0 V the start took 26.2 us.
+     - breaks tc, psrr_10k and startup
+     - rppd bootstrap that follows the core's resistors, release through six
+       copies of the sense unit (2.3 times the bootstrap once settled), the
+       start carried by injection into o1 under an NMOS cascode, the 8 Mohm
+       shunt removed. A later resizing added two injection copies and one
+       into ib.
+     - startup, startup_mismatch, psrr_10k, tc, and the project's
+       startup_leak row (settled current from the start-up into the core,
+       at most 1 nA at every corner, -40 and 105 C, 3.0 and 3.6 V)
+   * - 2
+     - At ss, 105 C, 3.0 V n2 fell to 0.16 V, the squarer's IB sink and
+       the Q3 cascode and xnvc were in triode: 41.0 dB at 10 kHz.
+     - breaks psrr_10k
+     - IB sinks 40u by 30u in weak inversion, 2IB sink centred 0.19 % wide,
+       Q3's cascode bias lowered, mirror cascode bias xpvc1 five units wide.
+       xnbias keeps 7 mV, stated in its comment.
+     - psrr_10k at -40, 27 and 105 C, law_err_mid; ``tools/op_box.py``
+       for every device's margin over the box (outside CI)
+   * - 3
+     - vgs_max read the transient at 120 us, before pn settled; at sf,
+       27 C, 3.6 V xno's gate-drain voltage reached 3.33 V.
+     - breaks the gate rating
+     - The row reads the vref bench's settled operating point. The
+       injection devices sit under a cascode, so their drains stay under
+       1.4 V.
+     - vgs_max (every corner), ``tools/op_box.py`` over the box
+   * - 4
+     - The trimmed TC over mismatch was never run: four of ten samples
+       above 30 ppm/C, worst 63.9, from flat errors of the amplifier and
+       the mirror.
+     - breaks tc for production parts
+     - Amplifier pair 1000 um2 with bodies on the tail, loads 12u by 40u,
+       mirror outputs 6u by 30u; amplifier offset bench; mismatch
+       contribution table in "Mismatch and the trimmed TC" (doc). Three
+       sizings recorded in "Design failures"; the row is still missed.
+     - the project's tc_mismatch row, pending with its best figure; the
+       project's amp_offset_sigma row
+   * - 5
+     - Comments gave a sense to bootstrap ratio of two, k Isq of 0.08 uA
+       and a 0.2 V floor for n2 that the corners do not hold.
+     - misleads the next designer
+     - Every sizing comment of the start-up, squarer, curvature block,
+       amplifier and mirror rewritten from ``tools/op_box.py`` over the
+       box and the benches named in it.
+     - ``tools/op_box.py`` (outside CI)
+   * - 6
+     - Each block's shortest bench had never run with the passives crossed
+       against the MOS corner.
+     - a row passes in CI and fails on silicon
+     - ``make crossings`` runs the squarer, loop, psrr, vref and startup
+       benches at every MOS corner with both passive sets, -40 and 105 C,
+       3.0 and 3.6 V. The two crossed corners are in the locked limits.
+     - "Crossings" (doc), from ``make crossings``
+   * - 7
+     - The core was schematic only, with estimated wire loads.
+     - rows judged on an unbuilt circuit
+     - ``make layout`` draws arnbg_qarray, arnbg_rnet and arnbg_squarer
+       from the kit's PCells, runs the kit's DRC, the project's LU.b and
+       wide-line measurements, LVS and extraction; the three cells lose
+       their wire loads and every binding row runs on their extracted
+       netlists.
+     - signoff/arnbg_qarray.toml, arnbg_rnet.toml, arnbg_squarer.toml
+       (each SIGNOFF PASS), tests/test_rules.py
+   * - 8
+     - No planted fault guarded the loop's polarity or the drawn network.
+     - a broken design passes unseen
+     - Two [[fault]] patches: the amplifier's inputs swapped, caught by
+       psrr_10k; a G2 leg left unconnected in the layout, caught by LVS.
+     - the faults check of signoff/arnbg.toml and
+       signoff/arnbg_rnet.toml
+

@@ -221,4 +221,114 @@ cascode whose gate is the bootstrap's midpoint, so their drains stay at or
 under 1.36 V. In an operating-point sweep of the box (every MOS corner with
 both passive sets, -40, 27 and 105 C, 3.0 and 3.6 V) the largest gate voltage
 is now the trim switch of bit 5, 3.18 V at 105 C and 3.6 V, where Q2's VBE
-under its source is lowest, and the injection devices' largest is 2.62 V.
+under its source is lowest. Of the start-up's devices the copy that
+precharges ib comes highest, 2.95 V gate to drain at ff, rppd wcs, 105 C,
+3.6 V (``tools/op_box.py`` on the final sizing).
+
+Operating point at 27 C lost at slow_cold
+-----------------------------------------
+
+With the rppd bootstrap in the start-up, the trim bench at slow_cold stopped
+in ngspice's transient operating point at 27 C. Started from zero, the
+solver brought the start-up's gate node up with the core and did not find
+the released state. It was the bench's starting point, not the circuit: the
+startup bench, which starts from zero in a real transient, settled. Fix: the
+benches that solve an operating point (vref, psrr, startup, trim, make sim)
+nodeset a and b at 0.7 V and the start-up's gate node at 0.05 V, the
+released state; the startup bench still takes only its final value from the
+operating point. The trim bench also nodesets vg and o1 near their working
+values, since in one mismatch sample of 30 at tt a sweep left the working
+solution with a and b alone (trim bench, seeds 1 to 30).
+
+Trim sweep stopping on the extracted array when cold
+----------------------------------------------------
+
+Once the binding rows simulated the extracted arnbg_qarray, the trim bench's
+temperature sweep stopped at -20 C at slow_cold_crossed, and in two of the
+30 mismatch samples at tt, with "timestep too small" on a Q1 instance after
+singular-matrix warnings on the internal nodes of the dummy npn13G2 (signoff
+run). The drawn ring has 40 dummies with collector, base, emitter and
+substrate all on vss, so their internal nodes carry no current and, cold,
+almost no conductance for the solver to pivot on. With the dummies taken out
+of a copy of the extracted netlist the same sweep ran. The same runs showed
+an operating point at fast_hot, 105 C, 3.0 V failing in the psrr and startup
+benches, on two nodes of a switched-off G2 leg.
+
+Fix: the project's simulation options carry rshunt=1e12, a 1e12 ohm
+resistor from every node to ground, 0.6 pA at 0.6 V, far below any branch
+current of the design; the dummies stay in the extracted netlist as drawn.
+This is a simulator setting, not a change to the circuit. With rshunt=1e15
+the sweeps at slow_cold_crossed ran, but the code table of two other
+mismatch samples (seeds 15 and 23) no longer converged, one of them hanging
+until its time-out; at 1e12 all three ran (the same decks run by hand).
+
+Trimmed TC over mismatch, and what the sizing for it broke
+-----------------------------------------------------------
+
+The TC after the production trim was held at nominal matching only. An
+independent check at tt found four of ten mismatch samples above 30 ppm/C.
+The cause is the single-temperature trim: it removes a PTAT error in value
+and slope, but turns any flat error into slope, about 5.6 ppm/C for each
+millivolt at VREF. The table in "Mismatch and the trimmed TC" (doc) shows
+where the flat error came from: the amplifier's 2u by 10u loads and 200 um2
+pair, and the mirror's unit outputs into b and vref.
+
+Three sizings were run against the project's tc_mismatch row (TC after the
+trim at 27 C and 3.3 V, tt, 30 samples, mean plus three sigma):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Sizing
+     - tc_mismatch
+     - What else it did
+   * - 1. Pair 200u by 10u with bodies on vdd, loads 4u by 40u, second
+       stage four loads, a, b and vref outputs 6u by 30u, master four
+       units, xpvc1 five units wide, compensation 125u by 125u
+     - 23.8 ppm/C (28 of 30 samples; two trim sweeps did not converge)
+     - PSRR at 10 kHz fell to 32.6 to 35.0 dB at every corner: the gate to
+       well capacitance of the large pair couples the supply into a and b,
+       whose impedances differ. startup_mismatch 23.1 us (tt, 105 C). IB
+       came 3 % high from its 2u by 10u copy against the 6u by 30u core
+       outputs, and the squarer's xnbias lost its margin (-12 mV at ss,
+       105 C, 3.0 V). Signoff run on that sizing.
+   * - 2. As 1, with the pair's bodies on the tail, loads and second stage
+       16u by 40u, every mirror output 6u by 30u, four injection copies
+     - not run
+     - PSRR back to 45.8 dB and the pair 0.11 V in saturation, but the gate
+       load on d1 left the loop 31.5 degrees and 6.4 dB at fast_hot, -40 C,
+       and the start-up rang and settled in 27 us (loop and startup benches).
+   * - 3. Pair 100u by 10u with bodies on the tail, loads and second stage
+       12u by 40u, compensation 140u by 140u, every mirror output 6u by
+       30u, four injection copies and one into ib (kept)
+     - 44.8 ppm/C (30 samples; mean 13.7, sigma 10.4, two samples above
+       30)
+     - every locked row met at all five corners, with 49 degrees and
+       10.9 dB at fast_hot, -40 C, 14.8 us to start, 45.9 dB at 10 kHz
+       (signoff run on that sizing)
+
+The second and third rows trade the first sizing's mismatch for the loop's
+phase margin and the start-up time, which are the specification's rows:
+every doubling of gate area on a, b, d1 or vg lowers a non-dominant pole,
+the compensation capacitor then grows, and the start-up's last 1 % waits on
+the loop's bandwidth at 105 C. The row stays in ``signoff/pending`` with the
+kept sizing's figure.
+
+A pull-up on the start-up's po node
+-----------------------------------
+
+In the released state the start-up's PMOS diode xpo carries only the
+leakage of xno, so po sits a few hundred millivolts below vdd with
+femtoamperes in it. In a temperature sweep of the nominal circuit from -40 C
+(``tools/mismatch_groups.py``) ngspice accepted, from 0 C on, a point with
+po 0.3 V lower, 21 pA in xpo against 1 pA in xnoc, and VREF 1.6 mV lower:
+KCL at po was not met. A sweep started at -15 C stayed on the working
+solution. A 1.44 Mohm rppd from vdd to po held po at vdd and the sweep clean,
+but it took most of xno's current at -40 C and the startup bench settled in
+60 us at fast_hot (startup bench, 3.0 V). It was taken out again; this is
+not mended. The trim bench sweeps the same way, from -40 C in 5 C steps; a
+jump to such a point shows as a step in its curve, and no trimmed curve of
+the signoff run on the kept sizing (every corner and supply, and the 30
+samples) bends by more than 0.2 mV from one step to the next.
+

@@ -58,10 +58,10 @@ last column is what the trim leaves: the change less its 27 C value scaled as
 T/T0, as a slope from -40 to 105 C. A group whose sample jumps to another DC
 solution during the sweep loses that sample, and the count is printed.
 
-The table gives one sigma over 30 samples, before the resizing (commit
-06904c6) and after it. Both come from
-``python tools/mismatch_groups.py --samples 30``, the second with the groups of
-the amplifier and mirror alone, plus ``all``.
+The table gives one sigma over 30 samples, on the first cut and on the
+first resizing (sizing 1 in "Design failures"). Both come from
+``python3 tools/mismatch_groups.py --samples 30``, the second with the groups
+of the amplifier and mirror alone, plus ``all``.
 
 .. list-table::
    :header-rows: 1
@@ -206,48 +206,63 @@ mirror and set a floor for the trimmed TC.
 Sizing from the table
 ---------------------
 
+The first resizing (the "after resizing" columns above) met the trimmed TC
+over mismatch but broke supply rejection, the start-up time and a squarer
+margin; "Design failures" records it and the two sizings after it. The
+circuit as kept:
+
 .. list-table::
    :header-rows: 1
    :widths: 24 22 22 32
 
    * - Device
-     - Before
-     - After
+     - First cut
+     - Kept
      - Reason
    * - Input pair
      - 20u by 10u, bodies on tail
-     - 200u by 10u (10 fingers), bodies on vdd
-     - ten times the area; gm 8.9 to 19.7 uS at tt, so the loads matter less;
-       bodies on vdd lift the tail and keep the pair out of triode
+     - 100u by 10u (5 fingers), bodies on tail
+     - five times the area, weak inversion (gm 15.5 uS at tt); at 200u the
+       gate load on a and b cost loop phase, and with bodies on vdd the
+       gate-to-well capacitance cut PSRR at 10 kHz to 33 dB
    * - Loads
      - 2u by 10u
-     - 4u by 40u
-     - eight times the area, W/L halved so gm falls to 4.3 uS
+     - 12u by 40u
+     - long for matching; W/L 0.3, so their VGS leaves the pair in
+       saturation with bodies on the tail (0.10 V at worst)
    * - Second stage
      - two 2u by 10u
-     - four 4u by 40u
+     - four 12u by 40u
      - o1 rests at the load's VGS at four times the load current
    * - Master
      - two units
      - four units
-     - keeps the pole on vg above the loop bandwidth with larger outputs
-   * - a, b and vref outputs
+     - keeps the pole on vg up with the larger outputs
+   * - a, b, vref, ib, i2b, tail, sense and cascode-bias outputs
      - units, 2u by 10u
      - 6u by 30u
-     - nine times the area at the same overdrive
+     - nine times the area at the same overdrive, one length for every
+       output so IB and 2IB keep their ratio to the core current
    * - xpvc1
      - one unit
      - 10u by 10u
      - xnvc had no saturation margin at ss, 105 C, 3.0 V
    * - Compensation
      - 66u by 66u
-     - 125u by 125u
-     - the first stage's gm doubled
+     - 140u by 140u
+     - 49 degrees at fast_hot, -40 C with the larger devices
 
-Saturation margins come from ``python tools/op_margin.py``, which solves the
-settled operating point at every corner of ``signoff/arnbg.limits.toml`` at -40
-and 105 C and at 3.0 and 3.6 V, and prints the least drain-source voltage
-above VDSAT of every amplifier and mirror device.
+Saturation margins and gate voltages come from ``python3 tools/op_box.py``,
+which solves the settled operating point at every MOS corner with both
+passive sets, at -40, 27 and 105 C and at 3.0 and 3.6 V, and prints the least
+|vds| - |vdsat| of every device meant to saturate and the largest gate-source
+or gate-drain voltage. It is a design aid, run outside CI.
+
+The group table was not rerun on the kept sizing: ``tools/mismatch_groups.py``
+sweeps the nominal circuit from -40 C, and on the kept sizing that sweep left
+the working solution at 0 C (see "A pull-up on the start-up's po node" in
+"Design failures"), so the script stops on its nominal run. The kept sizing's
+figure is the tc_mismatch row of the signoff run.
 
 Amplifier offset
 ----------------

@@ -2,7 +2,7 @@
 
 arnbg is a trimmed, curvature-corrected 0.600 V voltage reference for the 3.3 V analog
 domain, built on IHP SG13G2 with sg13_hv MOS devices, npn13G2 bipolars and rppd resistors.
-It runs from 3.0 to 3.6 V and -40 to 105 C and draws 27.5 uA at typical (vref bench, tt, signoff run).
+It runs from 3.0 to 3.6 V and -40 to 105 C and draws 31.3 uA at typical (vref bench, tt, signoff run).
 
 A Banba core sums a VBE current and a PTAT current in R3, so the output can sit well below
 the bandgap voltage. A two-stage amplifier forces the two core nodes equal and drives the
@@ -25,35 +25,56 @@ mode once a mirror copy passes half its target.
 
 ## Results
 
-Schematic transistors with estimated wire loads, from `signoff run signoff/arnbg.toml`
-(its table is `build/signoff/arnbg/spec/table.md`). Corners are tt (3.3 V, 27 C), slow_cold
-(ss, 3.0 V, -40 C, rppd bcs, npn wcs) and fast_hot (ff, 3.6 V, 105 C, rppd wcs, npn bcs);
-the trim, supply rejection and start-up rows also run each corner at 3.0, 3.3 and 3.6 V.
-Nothing is drawn yet, so no figure comes from an extracted layout.
+From `signoff run signoff/arnbg.toml` (its table is `build/signoff/arnbg/spec/table.md`).
+Every row simulates the extracted netlists of the drawn cells arnbg_qarray, arnbg_rnet and
+arnbg_squarer, and the schematic of the others (mirror, amplifier, start-up, curvature block,
+trim switches), which are not drawn yet. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V,
+-40 C, rppd bcs, npn wcs), fast_hot (ff, 3.6 V, 105 C, rppd wcs, npn bcs), slow_cold_crossed
+(ss, 3.0 V, -40 C, rppd wcs, npn bcs) and fast_hot_crossed (ff, 3.6 V, 105 C, rppd bcs, npn
+wcs); the trim, supply rejection and start-up rows also run each corner at 3.0, 3.3 and 3.6 V,
+and supply rejection and start-up at -40, 27 and 105 C.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Output at code 32, typical | 0.588 to 0.612 V | 0.600 V | tt |
-| Output at code 32, every corner | 0.576 to 0.624 V | 0.5946 V | fast_hot |
-| Output sigma before trim, 30 samples | at most 2 % | 1.41 % | tt |
-| Supply current | at most 75 uA | 27.5 uA | tt |
-| Output error after trim at 27 C | ±0.5 % | -0.138 % | slow_cold, 3.0 V |
-| Box TC after trim, -40 to 105 C | at most 30 ppm/C | 11.7 ppm/C | slow_cold, 3.0 V |
-| Box TC after trim, typical (stretch) | at most 15 ppm/C | 2.3 ppm/C | tt |
-| Trim range below and above code 32 | at least 10 % | 10.95 %, 10.58 % | slow_cold |
-| Largest trim step (project row) | at most 2.5 mV | 2.21 mV | fast_hot |
-| PSRR at 10 kHz | at least 45 dB | 53.5 dB | slow_cold, 3.0 V |
-| PSRR at 10 MHz (stretch) | at least 30 dB | 60.0 dB | slow_cold, 3.0 V |
-| Settling to 1 % after a 10 us ramp | at most 20 us | 16.9 us | fast_hot, -40 C, 3.0 V |
-| Same, 30 mismatch samples | at most 20 us | 15.0 us | tt, -40 C |
-| Loop phase margin | at least 45 deg | 58 deg | fast_hot, -40 C |
-| Loop gain margin | at least 10 dB | 15.8 dB | fast_hot, -40 C |
-| Squarer law error, of 2IB | at most 5 % | 1.09 % | fast_hot |
-| Squarer error, Iin 1.2IB to 3.2IB (project row) | at most 1 % | 0.99 % | fast_hot |
-| Largest gate voltage on an hv device (project row) | at most 3.3 V | 3.18 V | fast_hot |
-| Model against transistors | at most 1 mV | not built | |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Output at code 32, typical | 0.588 to 0.612 V | 0.6000 V | tt | extracted core cells |
+| Output at code 32, every corner | 0.576 to 0.624 V | 0.6075 V | fast_hot_crossed | extracted core cells |
+| Output sigma before trim, 30 samples | at most 2 % | 0.96 % | tt | extracted core cells |
+| Supply current | at most 75 uA | 31.3 uA | tt | extracted core cells |
+| Output error after trim at 27 C | ±0.5 % | -0.171 % | slow_cold_crossed, 3.0 V | extracted core cells |
+| Box TC after trim, -40 to 105 C | at most 30 ppm/C | 9.8 ppm/C | slow_cold, 3.0 V | extracted core cells |
+| Box TC after trim, typical (stretch) | at most 15 ppm/C | 2.0 ppm/C | tt | extracted core cells |
+| Trim range below and above code 32 | at least 10 % | 10.95 %, 10.58 % | slow_cold | extracted core cells |
+| Largest trim step (project row) | at most 2.5 mV | 2.22 mV | fast_hot_crossed | extracted core cells |
+| PSRR at 10 kHz | at least 45 dB | 45.9 dB | slow_cold, 105 C, 3.0 V | extracted core cells |
+| PSRR at 10 MHz (stretch) | at least 30 dB | 55.3 dB | slow_cold, 105 C, 3.0 V | extracted core cells |
+| Settling to 1 % after a 10 us ramp | at most 20 us | 14.8 us | slow_cold_crossed, -40 C, 3.3 V | extracted core cells |
+| Same, 30 mismatch samples | at most 20 us | 13.9 us | tt, 105 C | extracted core cells |
+| Settled start-up current into the core (project row) | at most 1 nA | 0.32 nA | fast_hot_crossed, 105 C, 3.6 V | extracted core cells |
+| Loop phase margin | at least 45 deg | 49.2 deg | fast_hot, -40 C | extracted core cells |
+| Loop gain margin | at least 10 dB | 10.9 dB | fast_hot, -40 C | extracted core cells |
+| Squarer law error, of 2IB | at most 5 % | 0.92 % | fast_hot | extracted squarer |
+| Squarer error, Iin 1.2IB to 3.2IB (project row) | at most 1 % | 0.87 % | slow_cold | extracted squarer |
+| Largest gate voltage on an hv device (project row) | at most 3.3 V | 3.18 V | fast_hot | extracted core cells |
+| Box TC after trim, 30 samples, 3 sigma (project row) | at most 30 ppm/C | 44.8 ppm/C, missed | tt, 3.3 V | extracted core cells |
+| Amplifier offset sigma, 30 samples (project row) | at most 0.18 mV | 0.29 mV, missed | tt, 27 C | schematic (amplifier, mirror) with extracted array and network |
+| Model against transistors | at most 1 mV | not built | | |
 
-Rows not met or not built are listed in `signoff/pending`, which CI prints.
+Each drawn cell also passes its own configuration (`signoff/arnbg_qarray.toml` and so on:
+kit DRC, LVS, extraction and one row on the extracted cell), each with SIGNOFF PASS:
+
+| Cell | Row | Limit | Worst | Area |
+|---|---|---|---|---|
+| arnbg_qarray | VBE(Q1) - VBE(Q2) against VT ln 8 | 0 to 5 % | 1.20 to 3.70 % | 7790 um2 |
+| arnbg_qarray | spread of VBE(Q1) - VBE(Q2), 30 samples | at most 1.2 mV | 0.93 mV | |
+| arnbg_rnet | R1B over R1A and R3 over R1A against their drawn values | at most 0.1 % | 0.0095 % | 24447 um2 |
+| arnbg_squarer | squarer error, Iin 1.2IB to 3.2IB | at most 1 % | 0.87 % | 37011 um2 |
+
+Rows not met or not built are listed in `signoff/pending`, which CI prints. The three sizings
+tried against the TC over mismatch are in "Design failures", section "Trimmed TC over mismatch,
+and what the sizing for it broke"; each matched group's share of the output spread is in
+"Mismatch and the trimmed TC".
+
+![drawn core](doc/core.png)
 
 ## Pins
 
@@ -78,22 +99,24 @@ driven against its pull draws 3.3 V over 2 Mohm, 1.65 uA (calculated, not simula
 | arnbg_trimsw | six hv NMOS switches driven from the pins, pulls to code 32 | vdd vss trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5 |
 | arnbg_mirror | diode master, cascoded outputs, cascode biases, vg-to-vdd capacitor | vdd vss vg a b vref ib i2b tail sense vcn |
 | arnbg_amp | PMOS input pair, second stage sinking the master through an NMOS cascode | vdd vss inp inn vg tail vcn o1 |
-| arnbg_startup | bootstrap, pulls on vg and b, injection into o1, current-mode release | vdd vss vg sense b o1 |
+| arnbg_startup | bootstrap, pulls on vg and b, injection into o1 and ib, current-mode release | vdd vss vg sense b o1 ib |
 | arnbg_squarer | four-transistor translinear loop, IB bias, 2IB subtraction | vdd vss ib iin i2b isq |
 | arnbg_curv | Q3 (nine npn13G2) with its cascode, weight k = 1/5 into vref | vdd vss vg a iin isq vref |
 
 The amplifier gained vcn (its cascode bias) and o1 (its first-stage output, where the
-compensation capacitor sits and the start-up injects), and the start-up gained b and o1.
+compensation capacitor sits and the start-up injects), and the start-up gained b, o1 and ib
+(the squarer's bias node, which it precharges).
 
 ## Set-up
 
-The machine needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and
-`signoff`, the sign-off command that this project needs and does not contain. On a fresh
-machine these two commands do all the set-up:
+The machine needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, a Python
+with the klayout module in `PYTHON_EXE` (default `/opt/eda/bin/python3`) for the layout and
+the kit's DRC, and `signoff`, the sign-off command that this project needs and does not
+contain. On a fresh machine these two commands do all the set-up:
 
 ```
 make sim          # Python environment, then the whole reference at tt, 27 C, 3.3 V, code 32
-make test         # pytest, then signoff run on every configuration in signoff/
+make test         # pytest, make layout, then signoff run on every configuration in signoff/
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that
@@ -118,17 +141,29 @@ the residual it predicts. With one reading Vp keeps its design value; production
 32 and 0 and checks the chosen code. The leg table is written by `tools/leg_table.py` from
 ngspice.
 
-`python -m arnbg.model` and `make layout` belong to the model and the drawn core, which are
-not built yet (see `signoff/pending`); `make layout` says so and fails.
+`make layout` draws arnbg_qarray, arnbg_rnet and arnbg_squarer from the kit's PCells
+(`layout/core.py`, klayout.db) into `build/gds/`, runs the kit's DRC on each on one thread,
+measures LU.b and the wide-line spacing rules on the GDS with `python -m arnbg.rules`, and
+runs LVS and extraction through `signoff extract` into `build/extracted/`, which the
+configurations simulate. `make picture` redraws `doc/core.png`. The mirror, amplifier,
+start-up, curvature block and trim switches are not drawn yet.
+
+`make crossings` runs the squarer, loop, psrr, vref and startup benches at every MOS corner
+with both passive sets, -40 and 105 C, 3.0 and 3.6 V, outside CI, into `build/crossings/`;
+"Crossings" in doc/ keeps what moved. `python3 tools/op_box.py` prints every MOS device's
+least saturation margin and largest gate voltage over the same box.
+
+`python -m arnbg.model` belongs to the model, which is not built yet (see `signoff/pending`).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | design/ | one subcircuit a file |
-| benches/ | ngspice decks for vref, loop, psrr, startup and squarer, and the trim bench script |
-| signoff/ | `arnbg.toml`, the locked limits `arnbg.limits.toml`, and `pending` |
-| arnbg/ | trim module, leg table and the measurements that the benches use |
-| tools/ | `sim.py` behind `make sim` and `make sweep-tc`, `leg_table.py` |
-| tests/ | pytest tests, with their inputs in `tests/cases/` |
-| doc/ | `design_review.rst` and `failures.rst` |
+| benches/ | ngspice decks for vref, loop, psrr, startup, squarer, amp_offset, qarray and rnet, and the trim bench script |
+| signoff/ | `arnbg.toml`, the locked limits `arnbg.limits.toml`, the drawn cells' own configurations, and `pending` |
+| layout/ | `core.py`, the klayout.db script that draws the three core cells, and `picture.py` |
+| arnbg/ | trim module, leg table, the measurements that the benches use, and `rules.py` (LU.b and wide-line spacing on a GDS) |
+| tools/ | `sim.py` behind `make sim` and `make sweep-tc`, `leg_table.py`, `op_box.py`, `mismatch_groups.py`, `crossings.toml` |
+| tests/ | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| doc/ | `design_review.rst`, `failures.rst`, `mismatch.rst`, `crossings.rst` and `core.png` |
