@@ -270,10 +270,21 @@ Amplifier offset
 The ``amp_offset`` bench runs the amplifier with the mirror it drives and the
 core it senses (array, resistor network and trim switches at code 32), without
 the squarer and the start-up. It prints the offset, v(inp) - v(inn) at the
-settled point, at -40, 27 and 105 C.
+settled point, at 27 C and at the ends of two temperature sweeps that start
+at 25 C, -40 and 105 C, and the drift between them. Over 30 samples at tt
+(``signoff sim signoff/arnbg.toml amp_offset --corner tt --samples 30``, kept
+sizing) the offset is 0.294 mV sigma at 27 C, 0.282 mV at -40 C and 0.304 mV
+at 105 C, and the drift 0.25 uV/C sigma: it is flat, so the trim turns all of
+it into slope, about 9 ppm/C for each sigma. The project's amp_offset_sigma
+row holds it to 0.18 mV, the amplifier's share (1 mV at VREF) of the flat
+budget, and is missed.
 
 Trimmed TC over mismatch
 ------------------------
 
 The project row ``tc_mismatch`` takes ``trim.tc_ppm`` over 30 samples at tt
-and 3.3 V and holds the mean plus three sigma to 30 ppm/C.
+and 3.3 V and holds the mean plus three sigma to 30 ppm/C. On the kept sizing
+it reads 44.8 ppm/C: mean 13.7, sigma 10.4, two samples of 30 above 30 ppm/C
+(signoff run). The first resizing read 23.8 ppm/C over 28 samples but broke
+the supply rejection and start-up rows; "Design failures" has the three
+sizings.
