@@ -166,4 +166,4 @@ least saturation margin and largest gate voltage over the same box.
 | arnbg/ | trim module, leg table, the measurements that the benches use, and `rules.py` (LU.b and wide-line spacing on a GDS) |
 | tools/ | `sim.py` behind `make sim` and `make sweep-tc`, `leg_table.py`, `op_box.py`, `mismatch_groups.py`, `crossings.toml` |
 | tests/ | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| doc/ | `design_review.rst`, `failures.rst`, `mismatch.rst`, `crossings.rst` and `core.png` |
+| doc/ | `design_review.rst`, `failures.rst`, `mismatch.rst`, `crossings.rst`, `core.png`, and `attempts/` with the records of the three sizings behind the tc_mismatch row |
