@@ -259,8 +259,11 @@ resistor from every node to ground, 0.6 pA at 0.6 V, far below any branch
 current of the design; the dummies stay in the extracted netlist as drawn.
 This is a simulator setting, not a change to the circuit. With rshunt=1e15
 the sweeps at slow_cold_crossed ran, but the code table of two other
-mismatch samples (seeds 15 and 23) no longer converged, one of them hanging
-until its time-out; at 1e12 all three ran (the same decks run by hand).
+mismatch samples (seeds 15 and 23) no longer converged, one of them still
+running after 13 minutes when it was stopped. At 1e12 those decks, the
+slow_cold_crossed sweep and the two samples that had stopped without
+rshunt all ran (the same decks run by hand), and so did every run of the
+signoff run that followed.
 
 Trimmed TC over mismatch, and what the sizing for it broke
 -----------------------------------------------------------
@@ -332,3 +335,14 @@ jump to such a point shows as a step in its curve, and no trimmed curve of
 the signoff run on the kept sizing (every corner and supply, and the 30
 samples) bends by more than 0.2 mV from one step to the next.
 
+
+Squarer sinks too far from a substrate tie
+------------------------------------------
+
+When the squarer's IB sinks went to 40u by 30u for headroom, the layout
+script still gave each NMOS one tie, on the side away from its source, so
+the far edge of a sink's N+ lay more than 20 um from any tie, against the
+kit's LU.b, which the project's rule measurement (``python -m arnbg.rules``
+in ``make layout``) reports. Fix: a device wider than long and over 17 um
+long gets a second tie on its left. The measurement now gives at most
+16.6 um in arnbg_squarer (make layout).
