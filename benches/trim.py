@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from arnbg import ngspice  # noqa: E402
+from arnbg import deck as reference, ngspice  # noqa: E402
 from arnbg import sweep as sweep_run  # noqa: E402
 from arnbg import trim  # noqa: E402
 from arnbg.measure import box_tc_ppm, trim_steps  # noqa: E402
@@ -30,25 +30,19 @@ def environment():
         raise BenchError(f"{missing} is not set, run this bench through signoff") from None
 
 
+# In one mismatch sample of 30 a nodeset on a and b alone let a code's sweep
+# leave the working solution, so vg and o1 start near their working values too.
+NODESET = f"{reference.NODESET} v(xdut.vg)={TRIM_VDD - 1.3:.2f} v(xdut.o1)=1.1"
+
+
 def deck(header, netlist, body):
+    pins = "\n".join(f"vpin{bit} pin{bit} 0 dc 0\nrpin{bit} pin{bit} trim{bit} 1k" for bit in range(6))
     return f"""arnbg trim bench
 .include {header}
 .include {netlist}
 .include {ROOT / 'design' / 'arnbg.spice'}
 
-* supply through the package, trim pins through the pad resistance
-vsup sup 0 dc {TRIM_VDD}
-rsup sup sl 1
-lsup sl vdd 10n
-vgnd vss 0 0
-{chr(10).join(f'vpin{bit} pin{bit} 0 dc 0{chr(10)}rpin{bit} pin{bit} trim{bit} 1k' for bit in range(6))}
-
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
-cload vref vss 2p
-* The core has a second, high-current solution of its DC equations. Starting the
-* solver near the working point of vg and o1 keeps every code's sweep on the
-* working one, which a nodeset on a and b alone did not in one sample of 30.
-.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.vg)={TRIM_VDD - 1.3:.2f} v(xdut.o1)=1.1
+{reference.harness(f"dc {TRIM_VDD}", pins, NODESET)}
 
 .control
 set num_threads=1

@@ -14,11 +14,11 @@ xq3_9 qc a vss vss npn13G2 Nx=1
 
 * Cascode on Q3. The squarer's input node sits 1.0 V to 2.1 V above vss and
 * Q3 is rated for 1.4 V collector-emitter, so the cascode holds the collector
-* at 0.31 V to 0.64 V, at most 0.18 V under Q1's VBE (105 C).
+* at 0.32 V to 0.65 V, at most 0.19 V under Q1's VBE (105 C).
 xncas iin vcas qc vss sg13_hv_nmos w=2u l=10u
 
 * Cascode bias, one mirror unit into a wide diode over a 4-unit diode. The
-* wide upper diode keeps vcas at 1.38 V to 1.89 V, low enough that xncas has
+* wide upper diode keeps vcas at 1.38 V to 1.90 V, low enough that xncas has
 * 0.12 V of margin at ss, 105 C, 3.0 V, where the squarer's input is lowest.
 xpbias vcas vg vdd vdd sg13_hv_pmos w=2u l=10u
 xnvcas vcas vcas nvcas vss sg13_hv_nmos w=8u l=10u

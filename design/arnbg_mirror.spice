@@ -60,7 +60,7 @@ xm2_2 x2 vg vdd vdd sg13_hv_pmos w=6u l=30u
 xc2_1 i2b vc x2 x2 sg13_hv_pmos w=2u l=10u
 xc2_2 i2b vc x2 x2 sg13_hv_pmos w=2u l=10u
 
-* Amplifier tail, two outputs. Not cascoded, because the tail sits near 1.7 V
+* Amplifier tail, two outputs. Not cascoded, because the tail sits near 1.6 V
 * when cold and a cascode would leave no headroom at 3.0 V.
 xmt_1 tail vg vdd vdd sg13_hv_pmos w=6u l=30u
 xmt_2 tail vg vdd vdd sg13_hv_pmos w=6u l=30u
@@ -68,10 +68,10 @@ xmt_2 tail vg vdd vdd sg13_hv_pmos w=6u l=30u
 * start-up sense copy, one output
 xms sense vg vdd vdd sg13_hv_pmos w=6u l=30u
 
-* Cascode biases: a unit copy into two stacked NMOS diodes gives vcn, about
+* Cascode biases: one output copy into two stacked NMOS diodes gives vcn, about
 * 2.1 V above vss, for the amplifier's cascode. The lower diode pulls one unit
 * through two stacked PMOS diodes to set vc. The upper one, xpvc1, is five
-* units wide, so the main devices keep 0.94 V source-drain at tt rather than
+* units wide, so the main devices keep 0.92 V source-drain at tt rather than
 * a whole source-gate drop and vc sits high enough for xnvc. As units, xnvc
 * had no margin at ss, 105 C, 3.0 V. Least margins over the five MOS corners
 * with both passive sets, -40, 27 and 105 C, 3.0 and 3.6 V: mirror outputs

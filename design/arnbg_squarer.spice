@@ -9,7 +9,7 @@
 
 * ib termination and loop bias IB, 3 of 4 units. n2 hangs two PMOS drops
 * below vdd and falls to 0.16 V at ss, rppd bcs, 105 C, 3.0 V, so the sinks
-* are wide for weak inversion (0.13 V to saturate there) and long to hold
+* are wide for weak inversion (0.15 V to saturate there) and long to hold
 * their ratio while n2 swings up to 1.18 V at 3.6 V. xnbias keeps only 7 mV
 * of saturation margin at that one point, which sets PSRR there (45.8 dB).
 xnib_1 ib ib vss vss sg13_hv_nmos w=40u l=30u

@@ -12,10 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from arnbg import ngspice, sweep  # noqa: E402
+from arnbg import deck as reference, ngspice, sweep  # noqa: E402
 
-CELLS = ["arnbg_qarray", "arnbg_rnet", "arnbg_trimsw", "arnbg_mirror", "arnbg_amp",
-         "arnbg_startup", "arnbg_squarer", "arnbg_curv", "arnbg"]
+CELLS = reference.CELLS
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos", "npn13G2", "rppd", "rhigh")
 TEMPS = (-40.0, 27.0, 105.0)
 TRIM_KELVIN = 300.15
@@ -67,27 +66,12 @@ def netlist(group):
 
 
 def deck(group, seed, corner, vdd, nodeset=""):
-    models = ngspice.kit_folder() / "models"
-    mos, res, cap, hbt = CORNERS[corner]
-    pins = "\n".join(f"rt{bit} trim{bit} {'sup' if bit == 5 else 'vss'} 1k" for bit in range(6))
     return f"""arnbg group {group}, seed {seed}
-.lib {models}/cornerMOSlv.lib mos_{mos}_mismatch
-.lib {models}/cornerMOShv.lib mos_{mos}_mismatch
-.lib {models}/cornerRES.lib res_{res}_mismatch
-.lib {models}/cornerCAP.lib cap_{cap}_mismatch
-.lib {models}/cornerHBT.lib hbt_{hbt}_mismatch
-.lib {models}/cornerDIO.lib dio_tt
+{reference.corner_libs(*CORNERS[corner], mismatch=True)}
 .option seed={seed} reltol=1e-4 method=gear
 {netlist(group)}
 
-vsup sup 0 dc {vdd}
-rsup sup sl 1
-lsup sl vdd 10n
-vgnd vss 0 0
-{pins}
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
-cload vref vss 2p
-{nodeset or ".nodeset v(xdut.a)=0.7 v(xdut.b)=0.7"}
+{reference.harness(f"dc {vdd}", reference.code_pins(32), nodeset or reference.NODESET)}
 
 .control
 set num_threads=1

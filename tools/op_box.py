@@ -18,10 +18,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from arnbg import ngspice, sweep  # noqa: E402
+from arnbg import deck as reference, ngspice, sweep  # noqa: E402
 
-CELLS = ["arnbg_qarray", "arnbg_rnet", "arnbg_trimsw", "arnbg_mirror", "arnbg_amp",
-         "arnbg_startup", "arnbg_squarer", "arnbg_curv", "arnbg"]
+CELLS = reference.CELLS
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 TOP_PORTS = ("vdd", "vss", "vref", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5")
 
@@ -72,10 +71,7 @@ def devices():
 
 
 def deck(process, passives, temp, vdd):
-    models = ngspice.kit_folder() / "models"
     res, cap, hbt = PASSIVES[passives]
-    cells = "\n".join((ROOT / "design" / f"{cell}.spice").read_text() for cell in CELLS)
-    pins = "\n".join(f"rt{bit} trim{bit} {'sup' if bit == 5 else 'vss'} 1k" for bit in range(6))
     probes = []
     for index, (label, path, terminals) in enumerate(devices()):
         probes.append(f"let p{index}_vds = @{path}[vds]")
@@ -84,25 +80,14 @@ def deck(process, passives, temp, vdd):
         probes.append(f"let p{index}_gm = @{path}[gm]")
         nodes = " ".join(f"$&v({terminals[t]})" if terminals[t] not in ("vss",) else "0" for t in "dgsb")
         probes.append(f"echo device {label} $&p{index}_vds $&p{index}_vdss $&p{index}_ids $&p{index}_gm {nodes}")
+    nodeset = f"{reference.NODESET} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
     return f"""arnbg operating point, {process} {passives}, {temp:g} C, {vdd:g} V
-.lib {models}/cornerMOSlv.lib mos_{process}
-.lib {models}/cornerMOShv.lib mos_{process}
-.lib {models}/cornerRES.lib res_{res}
-.lib {models}/cornerCAP.lib cap_{cap}
-.lib {models}/cornerHBT.lib hbt_{hbt}
-.lib {models}/cornerDIO.lib dio_tt
+{reference.corner_libs(process, res, cap, hbt)}
 .option reltol=1e-4 method=gear rshunt=1e12
 .temp {temp}
-{cells}
+{reference.cells()}
 
-vsup sup 0 dc {vdd}
-rsup sup sl 1
-lsup sl vdd 10n
-vgnd vss 0 0
-{pins}
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
-cload vref vss 2p
-.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1
+{reference.harness(f"dc {vdd}", reference.code_pins(32), nodeset)}
 
 .control
 set num_threads=1

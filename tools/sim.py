@@ -8,11 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from arnbg import ngspice, sweep, trim  # noqa: E402
+from arnbg import deck as reference, ngspice, sweep, trim  # noqa: E402
 from arnbg.measure import box_tc_ppm  # noqa: E402
 
-CELLS = ["arnbg_qarray", "arnbg_rnet", "arnbg_trimsw", "arnbg_mirror", "arnbg_amp",
-         "arnbg_startup", "arnbg_squarer", "arnbg_curv", "arnbg"]
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 PASSIVES = ["typ", "bcs", "wcs"]
 VDD_RANGE = (2.5, 3.6)
@@ -34,36 +32,19 @@ def number(text, name, low, high):
 
 
 def header(args):
-    models = ngspice.kit_folder() / "models"
     return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{args.corner}",
-        f".lib {models}/cornerMOShv.lib mos_{args.corner}",
-        f".lib {models}/cornerRES.lib res_{args.res}",
-        f".lib {models}/cornerCAP.lib cap_{args.cap}",
-        f".lib {models}/cornerHBT.lib hbt_{args.hbt}",
-        f".lib {models}/cornerDIO.lib dio_tt",
+        reference.corner_libs(args.corner, args.res, args.cap, args.hbt),
         ".option reltol=1e-4 method=gear",
         f".temp {args.temp}",
     ])
 
 
 def deck(args, analysis):
-    cells = "\n".join((ROOT / "design" / f"{cell}.spice").read_text() for cell in CELLS)
-    pins = "\n".join(f"rt{bit} trim{bit} {'sup' if args.trim >> bit & 1 else 'vss'} 1k" for bit in range(6))
     return f"""arnbg at {args.corner}, {args.temp:g} C, {args.vdd:g} V, code {args.trim}
 {header(args)}
-{cells}
+{reference.cells()}
 
-* supply through the package, trim pins through the pad resistance
-vsup sup 0 dc {args.vdd} pwl(0 0 10u {args.vdd})
-rsup sup sl 1
-lsup sl vdd 10n
-vgnd vss 0 0
-{pins}
-
-xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
-cload vref vss 2p
-.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05
+{reference.harness(f"dc {args.vdd} pwl(0 0 10u {args.vdd})", reference.code_pins(args.trim))}
 
 .control
 set num_threads=1
