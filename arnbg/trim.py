@@ -180,6 +180,23 @@ def choose_code(readings, temp_c=27.0):
     return TrimResult(code, trim_bits(code), residual_mv, vc_v, vp_v)
 
 
+def production_trim(read, temp_c=27.0, checks=2):
+    """The production procedure: readings at codes 32 and 0, then a check at the chosen code.
+
+    read(code) returns VREF at that code. Where the readings so far choose another code, that
+    code is read and checked in turn, up to checks times. Returns the result and the readings.
+    """
+    readings = [(NOMINAL_CODE, read(NOMINAL_CODE)), (0, read(0))]
+    result = choose_code(readings, temp_c)
+    for _ in range(checks):
+        readings.append((result.code, read(result.code)))
+        again = choose_code(readings, temp_c)
+        if again.code == result.code:
+            break
+        result = again
+    return result, readings
+
+
 # Command line
 
 class _Parser(argparse.ArgumentParser):

@@ -105,17 +105,11 @@ def main():
 
     # Production trim from codes 32 and 0, then the check at the chosen code. Where the
     # three readings choose another code, that code is taken and checked in turn.
-    readings = [(trim.NOMINAL_CODE, nominal), (0, table[0])]
-    result = trim.choose_code(readings, TRIM_TEMP)
-    miss = max(abs(trim.model_vref(trim.g(c), TRIM_TEMP, result.vc_v, result.vp_v) - v)
+    first = trim.choose_code([(trim.NOMINAL_CODE, nominal), (0, table[0])], TRIM_TEMP)
+    miss = max(abs(trim.model_vref(trim.g(c), TRIM_TEMP, first.vc_v, first.vp_v) - v)
                for c, v in table.items())
     print(f"trim: the law fitted to codes 32 and 0 misses the 64-code table by at most {miss * 1e3:.3f} mV")
-    for _ in range(2):
-        readings.append((result.code, table[result.code]))
-        again = trim.choose_code(readings, TRIM_TEMP)
-        if again.code == result.code:
-            break
-        result = again
+    result, readings = trim.production_trim(table.__getitem__, TRIM_TEMP)
     code = result.code
     print(f"trim: code {code} ({result.trim}) from {len(readings)} readings, "
           f"check {table[code]:.6f} V at {TRIM_VDD} V")

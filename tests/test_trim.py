@@ -210,3 +210,14 @@ def test_helpers_reject_bad_codes(code):
         trim.g2(code)
     with pytest.raises(ValueError):
         trim.trim_bits(code)
+
+
+def test_production_trim_reads_32_0_then_the_chosen_code():
+    offset = 0.004
+    table = {code: trim.model_vref(trim.g(code), 27.0, trim.design_vc(27.0) + offset, trim.DESIGN.vp_v)
+             for code in range(trim.CODE_COUNT)}
+    result, readings = trim.production_trim(table.__getitem__)
+    assert [code for code, _ in readings[:2]] == [32, 0]
+    assert readings[2][0] == result.code
+    assert result.code < 32
+    assert abs(table[result.code] - trim.target(27.0)) < 1.5e-3
