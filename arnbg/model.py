@@ -1,0 +1,409 @@
+"""The arnbg reference composed from its blocks' simulations at one corner.
+
+The core is solved as the circuit has it: the mirror puts I into node a and m_b I into node
+b, the amplifier holds VA - VB at its offset, R1A, Q1 and Q3's bases share I, and R1B and G2
+share m_b I, the part through G2 feeding Q2. The output is
+
+    VREF = R3 (m_v I + k Isq),   Isq = 2IB + Iin^2/(8IB) + e 2IB - I2B,
+
+with IB = 3/4 of the mirror's ib copy, Iin Q3's collector current, e the squarer's measured
+error and I2B the 2IB sink's share of the mirror's i2b copy. Every term is a table from a
+block simulation at the same corner (arnbg.blocks), read at the table's own temperatures.
+"""
+
+import argparse
+import math
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
+from arnbg import blocks, deck, ngspice, trim
+from arnbg.measure import box_tc_ppm
+
+# Squarer ratios as drawn: the loop bias is 3 of the 4 ib units, and the 2IB sink is
+# 3 units, each 0.19 % wider than the 4 diode units on i2b.
+IB_SHARE = 0.75
+SINK_SHARE = 0.75 * 8.015 / 8.0
+
+# Q3's collector copies Q1's until the model has its own table; used only to set the
+# currents of the mirror and squarer runs.
+BETA_GUESS = 100.0
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+# Perturbations the noise and sensitivity figures use; every one is zero in the model itself
+DELTAS = ("vos", "a", "b", "g2", "b2", "mb", "mv", "ib", "i2b", "iin", "sq", "k", "vref")
+
+
+class ModelError(Exception):
+    pass
+
+
+def spline(x, y, name):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ModelError(f"{name}: table is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise ModelError(f"{name}: table does not rise monotonically")
+    return CubicSpline(x, y, extrapolate=False)
+
+
+def at(function, value, name):
+    result = float(function(value))
+    if not math.isfinite(result):
+        raise ModelError(f"{name}: {value:.6g} is outside its table")
+    return result
+
+
+@dataclass
+class Tables:
+    """Block tables at one corner, each row one temperature of temps."""
+    temps: np.ndarray
+    ln_current: np.ndarray
+    q1_v: np.ndarray
+    q2_v: np.ndarray
+    r_volts: np.ndarray
+    r1a: np.ndarray
+    r1b: np.ndarray
+    r3: np.ndarray
+    g2_volts: np.ndarray
+    g2: np.ndarray
+    offset: np.ndarray
+    q3_volts: np.ndarray = None
+    ic3: np.ndarray = None
+    ib3: np.ndarray = None
+    k_in: np.ndarray = None
+    k_out: np.ndarray = None
+    mirror: dict = None
+    squarer_in: np.ndarray = None
+    squarer_out: np.ndarray = None
+    squarer_ib: np.ndarray = None
+    squarer_i2b: np.ndarray = None
+
+
+@dataclass
+class Point:
+    """One solution of the model at a temperature and code."""
+    temp: float
+    code: int
+    vref: float
+    va: float
+    vb: float
+    vb2: float
+    current: float
+    iin: float
+    ib: float
+    isq: float
+    ik: float
+
+
+class Model:
+    def __init__(self, tables, curvature=True):
+        self.t = tables
+        self.curvature = curvature
+        count = tables.temps.size
+        self.q1 = [spline(tables.q1_v[j], tables.ln_current, "Q1 VBE") for j in range(count)]
+        self.q2 = [spline(tables.ln_current, tables.q2_v[j], "Q2 VBE") for j in range(count)]
+        self.r1a = [spline(tables.r_volts, tables.r1a[j], "R1A") for j in range(count)]
+        self.r1b = [spline(tables.r_volts, tables.r1b[j], "R1B") for j in range(count)]
+        self.r3 = [spline(tables.r3[j], tables.r_volts, "R3") for j in range(count)]
+        self.g2 = {}
+        if tables.ic3 is not None:
+            self.ic3 = [spline(tables.q3_volts, np.log(tables.ic3[j]), "Q3 collector") for j in range(count)]
+            # The base current turns negative below about 0.5 V when cold (leakage), so its
+            # table is read as a current, not on a log scale.
+            self.ib3 = [spline(tables.q3_volts, tables.ib3[j], "Q3 base") for j in range(count)]
+            self.k = [spline(tables.k_in, tables.k_out[j], "k mirror") for j in range(count)]
+            self.error = [self._squarer_error(j) for j in range(count)]
+        self.ratio = {}
+        for name, column in (tables.mirror or {}).items():
+            self.ratio[name] = np.asarray(column)
+
+    def index(self, temp):
+        found = np.flatnonzero(np.abs(self.t.temps - temp) < 1e-6)
+        if found.size != 1:
+            raise ModelError(f"no block table at {temp:g} C")
+        return int(found[0])
+
+    def _g2(self, code, j):
+        key = (code, j)
+        if key not in self.g2:
+            self.g2[key] = spline(self.t.g2_volts, self.t.g2[code, j], f"G2 at code {code}")
+        return self.g2[key]
+
+    def _squarer_error(self, j):
+        """The squarer's error e against x = Iin/IB, as a share of 2IB."""
+        ib = IB_SHARE * self.t.squarer_ib[j]
+        sink = SINK_SHARE * self.t.squarer_i2b[j]
+        iin = self.t.squarer_in
+        ideal = 2 * ib + iin**2 / (8 * ib) - sink
+        return spline(iin / ib, (self.t.squarer_out[j] - ideal) / (2 * ib), "squarer error")
+
+    def mirror(self, name, j):
+        if name not in self.ratio:
+            return 1.0
+        return float(self.ratio[name][j])
+
+    # Core loop
+
+    def _branch_a(self, j, va, delta):
+        current = math.exp(at(self.q1[j], va, "Q1 VBE")) + at(self.r1a[j], va, "R1A")
+        if self.t.ic3 is not None:
+            current += at(self.ib3[j], va, "Q3 base")
+        return current + delta["a"]
+
+    def _residual(self, j, code, va, delta):
+        """What G2 passes at VB - VB2 less what node b leaves for it, for a trial VA."""
+        vb = va - self.t.offset[j] - delta["vos"]
+        current = self._branch_a(j, va, delta)
+        to_g2 = (self.mirror("b", j) + delta["mb"]) * current - at(self.r1b[j], vb, "R1B") - delta["b"]
+        into_q2 = to_g2 - delta["b2"]
+        if into_q2 <= 0:
+            return None
+        ln_q2 = math.log(into_q2)
+        if not self.t.ln_current[0] <= ln_q2 <= self.t.ln_current[-1]:
+            return None
+        vb2 = at(self.q2[j], ln_q2, "Q2 VBE")
+        g2 = at(self._g2(code, j), vb2, f"G2 at code {code}")
+        return g2 * (vb - vb2) + delta["g2"] - to_g2, vb, vb2, current
+
+    def core(self, j, code, delta):
+        """(VA, VB, VB2, I) where the core loop closes."""
+        low, high = self.t.q1_v[j][0], self.t.q1_v[j][-1]
+        trial = np.linspace(low, high, 161)
+        values = []
+        for va in trial:
+            try:
+                found = self._residual(j, code, va, delta)
+            except ModelError:
+                found = None
+            values.append(np.nan if found is None else found[0])
+        values = np.array(values)
+        signs = [i for i in range(len(trial) - 1)
+                 if np.isfinite(values[i]) and np.isfinite(values[i + 1]) and values[i] * values[i + 1] < 0]
+        if len(signs) != 1:
+            raise ModelError(f"core at {self.t.temps[j]:g} C, code {code}: {len(signs)} solutions in the tables")
+        i = signs[0]
+        va = brentq(lambda v: self._residual(j, code, v, delta)[0], trial[i], trial[i + 1], xtol=1e-12)
+        _, vb, vb2, current = self._residual(j, code, va, delta)
+        return va, vb, vb2, current
+
+    # Output
+
+    def solve(self, temp, code, **changes):
+        unknown = set(changes) - set(DELTAS)
+        if unknown:
+            raise ModelError(f"unknown perturbation {', '.join(sorted(unknown))}")
+        delta = {name: 0.0 for name in DELTAS} | changes
+        code = trim.check_code(code)
+        j = self.index(temp)
+        va, vb, vb2, current = self.core(j, code, delta)
+
+        iin = ib = isq = ik = 0.0
+        output = (self.mirror("v", j) + delta["mv"]) * current
+        if self.curvature:
+            iin = math.exp(at(self.ic3[j], va, "Q3 collector")) + delta["iin"]
+            ib = IB_SHARE * (self.mirror("ib", j) * current + delta["ib"])
+            sink = SINK_SHARE * (self.mirror("i2b", j) * current + delta["i2b"])
+            error = at(self.error[j], iin / ib, "squarer error")
+            isq = 2 * ib + iin**2 / (8 * ib) + error * 2 * ib - sink + delta["sq"]
+            ik = at(self.k[j], isq, "k mirror") + delta["k"]
+            output += ik
+        vref = at(self.r3[j], output + delta["vref"], "R3")
+        return Point(float(temp), code, vref, va, vb, vb2, current, iin, ib, isq, ik)
+
+    def vref(self, temp, code):
+        return self.solve(temp, code).vref
+
+    def sweep(self, code):
+        return [self.solve(temp, code) for temp in self.t.temps]
+
+    def own_trim(self):
+        """The production procedure on the model's own readings at 27 C."""
+        return trim.production_trim(lambda code: self.vref(blocks.TRIM_TEMP, code), blocks.TRIM_TEMP)
+
+    def tc_ppm(self, code):
+        return box_tc_ppm(self.t.temps, [point.vref for point in self.sweep(code)])
+
+
+# Block runs
+
+@dataclass
+class Runner:
+    """Where and how the block decks run: the folder, the models and cells, and the supply."""
+    folder: Path
+    header: str
+    vdd: float
+    init: bool = True
+    log: list = field(default_factory=list)
+
+    def run(self, block):
+        self.log.append(block.name)
+        blocks.run(self.folder, block, self.header, self.init)
+
+
+def characterise(runner):
+    """Run every block at the corner and return the model built from their tables."""
+    folder = runner.folder
+    for block in (blocks.qarray_deck(), blocks.rnet_deck(), blocks.g2_deck(runner.vdd),
+                  blocks.offset_deck(runner.vdd)):
+        runner.run(block)
+
+    temps, ln_current, q1_v, q2_v = blocks.qarray_tables(folder)
+    _, r_volts, r1a, r1b, r3 = blocks.rnet_tables(folder)
+    _, g2_volts, g2 = blocks.g2_tables(folder)
+    offset_temps, offset, running = blocks.offset_table(folder)
+    if not np.allclose(offset_temps, temps):
+        raise ModelError("offset bench temperatures differ from the other tables")
+    if np.any(running < 0.020):
+        raise ModelError("core not running in the offset bench at "
+                         + ", ".join(f"{t:g}" for t in temps[running < 0.020]) + " C")
+    tables = Tables(temps, ln_current, q1_v, q2_v, r_volts, r1a, r1b, r3, g2_volts, g2, offset)
+
+    # First pass: the core at code 32 with unit mirror ratios sets the other blocks' currents
+    first = Model(tables, curvature=False)
+    points = [first.solve(temp, trim.NOMINAL_CODE) for temp in temps]
+    current = np.array([p.current for p in points])
+    va = np.array([p.va for p in points])
+    vb = np.array([p.vb for p in points])
+    q1 = np.array([math.exp(at(first.q1[j], p.va, "Q1 VBE")) for j, p in enumerate(points)])
+    iin = q1 * BETA_GUESS / (BETA_GUESS + 1)
+
+    runner.run(blocks.mirror_deck(runner.vdd, temps, current, va, vb, iin))
+    _, mirror = blocks.mirror_table(folder)
+    out_a = mirror["i(vma)"]
+    if np.any(out_a <= 0):
+        raise ModelError("mirror run: no current into node a")
+    tables.mirror = {"b": mirror["i(vmb)"] / out_a, "v": mirror["i(vmv)"] / out_a,
+                     "ib": mirror["i(vmib)"] / out_a, "i2b": mirror["i(vmi2b)"] / out_a}
+
+    runner.run(blocks.curv_deck(runner.vdd, temps, mirror["v(vg)"], mirror["v(iinx)"]))
+    _, tables.q3_volts, tables.ic3, tables.ib3, tables.k_in, tables.k_out = blocks.curv_tables(folder)
+    if np.any(tables.ic3 <= 0):
+        raise ModelError("curvature block run: Q3's collector current is not positive")
+
+    # Squarer fed the mirror's ib and i2b currents at the core's level, Iin up to 4IB
+    scale = current / out_a
+    squarer_ib = mirror["i(vmib)"] * scale
+    squarer_i2b = mirror["i(vmi2b)"] * scale
+    iin_max = 4 * IB_SHARE * float(np.max(squarer_ib))
+    steps = 100
+    runner.run(blocks.squarer_deck(runner.vdd, temps, squarer_ib, squarer_i2b, iin_max, iin_max / steps))
+    _, squarer = blocks.squarer_table(folder, steps + 1)
+    tables.squarer_in = blocks.points(0.0, iin_max, iin_max / steps)
+    tables.squarer_out = squarer["i(vmeas)"]
+    tables.squarer_ib = squarer_ib
+    tables.squarer_i2b = squarer_i2b
+    return Model(tables)
+
+
+# Parameters, as the model uses them, for the printout
+
+def parameters(model, code):
+    t = model.t
+    j27 = model.index(blocks.TRIM_TEMP)
+    hot, cold = model.index(105.0), model.index(-40.0)
+
+    def resistance(table, volts):
+        return np.array([volts / float(CubicSpline(t.r_volts, table[j])(volts)) for j in range(t.temps.size)])
+
+    def tc(values):
+        """First- and second-order coefficients about 27 C, in ppm/C and ppm/C2."""
+        fit = np.polyfit(t.temps - 27.0, values / values[j27] - 1, 2)
+        return fit[1] * 1e6, fit[0] * 1e6
+
+    r1a = resistance(t.r1a, 0.6)
+    r1b = resistance(t.r1b, 0.6)
+    r3 = resistance(t.r3, 0.6)
+    point = model.solve(blocks.TRIM_TEMP, code)
+    rows = [
+        ("R1A at 27 C", f"{r1a[j27] / 1e3:.2f} kohm", "TC1 {:.0f} ppm/C, TC2 {:.2f} ppm/C2".format(*tc(r1a))),
+        ("R1B / R1A", f"{r1b[j27] / r1a[j27]:.5f}", ""),
+        ("R3 / R1A", f"{r3[j27] / r1a[j27]:.5f}", ""),
+        (f"G2 at code {code}", f"{t.g2[code, j27, 6] * 1e6:.3f} uS", f"at VB2 {t.g2_volts[6]:.2f} V"),
+        ("amplifier offset VA - VB", f"{t.offset[j27] * 1e3:+.3f} mV",
+         f"{t.offset[cold] * 1e3:+.3f} mV at -40 C, {t.offset[hot] * 1e3:+.3f} mV at 105 C"),
+        ("mirror b / a", f"{model.mirror('b', j27):.5f}", ""),
+        ("mirror vref / a", f"{model.mirror('v', j27):.5f}", ""),
+        ("mirror ib / a, i2b / a", f"{model.mirror('ib', j27):.5f}, {model.mirror('i2b', j27):.5f}", ""),
+        ("core current I", f"{point.current * 1e6:.4f} uA", f"VA {point.va:.4f} V, VB2 {point.vb2:.4f} V"),
+        ("Iin / IB", f"{point.iin / point.ib:.3f}", f"IB {point.ib * 1e9:.1f} nA"),
+        ("k Isq", f"{point.ik * 1e9:.2f} nA", f"k = {point.ik / point.isq:.4f}, Isq {point.isq * 1e9:.1f} nA"),
+    ]
+    return rows
+
+
+# Command line
+
+def header(process, res, cap, hbt):
+    return "\n".join([deck.corner_libs(process, res, cap, hbt),
+                      ".option reltol=1e-4 method=gear", deck.cells()])
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def main(argv=None):
+    parser = _Parser(prog="arnbg.model", allow_abbrev=False,
+                     description="TC and noise of the arnbg reference from block simulations at one corner.")
+    parser.add_argument("--corner", default="tt", help=f"MOS corner, one of {', '.join(PROCESSES)}")
+    parser.add_argument("--res", default="typ", help=f"rppd and rhigh corner, one of {', '.join(PASSIVES)}")
+    parser.add_argument("--cap", default="typ", help="capacitor corner")
+    parser.add_argument("--hbt", default="typ", help="npn13G2 corner")
+    parser.add_argument("--vdd", default="3.3", help="supply in V, 3.0 to 3.6")
+    parser.add_argument("--out", default=None, help="folder for the block runs (default: a temporary one)")
+    args = parser.parse_args(argv)
+
+    if args.corner not in PROCESSES:
+        parser.error(f"unknown corner {args.corner!r}, expected one of {', '.join(PROCESSES)}")
+    for name in ("res", "cap", "hbt"):
+        if getattr(args, name) not in PASSIVES:
+            parser.error(f"unknown {name} corner {getattr(args, name)!r}, expected one of {', '.join(PASSIVES)}")
+    try:
+        vdd = float(args.vdd)
+    except ValueError:
+        parser.error(f"--vdd {args.vdd!r} is not a number")
+    if not 3.0 <= vdd <= 3.6:
+        parser.error(f"--vdd {vdd:g} is outside 3.0 to 3.6 V")
+
+    try:
+        with tempfile.TemporaryDirectory(prefix="arnbg-model-") as scratch:
+            folder = Path(args.out) if args.out else Path(scratch)
+            runner = Runner(folder, header(args.corner, args.res, args.cap, args.hbt), vdd)
+            model = characterise(runner)
+            report(model, f"{args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), {vdd:g} V, "
+                          "schematic cells")
+    except (ModelError, blocks.BlockError, ngspice.NgspiceError, ValueError) as error:
+        print(f"arnbg.model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def report(model, where):
+    result, readings = model.own_trim()
+    code = result.code
+    sweep = model.sweep(code)
+    print(f"arnbg model at {where}")
+    print(f"trim at 27 C from codes {', '.join(str(c) for c, _ in readings)}: code {code} ({result.trim})")
+    print()
+    for name, value, note in parameters(model, code):
+        print(f"  {name:28s} {value:>18s}  {note}")
+    print()
+    print("temp_c  vref_v")
+    for point in sweep:
+        print(f"{point.temp:6.1f}  {point.vref:.6f}")
+    print()
+    print(f"tc_ppm = {box_tc_ppm(model.t.temps, [p.vref for p in sweep]):.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
