@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from arnbg import ngspice
+from arnbg import ngspice, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -52,3 +52,58 @@ vgnd vss 0 0
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
 cload vref vss 2p
 {nodeset}"""
+
+
+# Command benches: the reference through signoff's header and netlist, codes set by alter
+
+def pin_sources():
+    """Trim pins fed from sources through the pad resistance, so a run can alter the code."""
+    return "\n".join(f"vpin{bit} pin{bit} 0 dc 0\nrpin{bit} pin{bit} trim{bit} 1k" for bit in range(6))
+
+
+def set_code(code, high):
+    return "\n".join(f"alter vpin{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(6))
+
+
+def command_nodeset(vdd):
+    # In one mismatch sample of 30 a nodeset on a and b alone let a code's sweep
+    # leave the working solution, so vg and o1 start near their working values too.
+    return f"{NODESET} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
+
+
+def command_deck(title, header, netlist, vdd, body):
+    """A deck of the whole reference at supply vdd, with body as its control lines."""
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT / 'design' / 'arnbg.spice'}
+
+{harness(f"dc {vdd}", pin_sources(), command_nodeset(vdd))}
+
+.control
+set num_threads=1
+set numdgt=10
+save vref xdut.b xdut.b2
+{body}
+.endc
+.end
+"""
+
+
+def run_sweeps(folder, name, text):
+    """Run a deck of arnbg.sweep commands; (code, temp, vref) of its points, in order.
+
+    Raises ngspice.NgspiceError when ngspice fails and ValueError for an unreadable
+    run or a point whose core is not running.
+    """
+    stdout = ngspice.run(folder, name, text, init=False)
+    try:
+        points = sweep.read(stdout)
+    except ValueError as error:
+        raise ValueError(f"{name}.log: {error}") from None
+    stuck = sweep.stuck(points)
+    if stuck:
+        code, temp, running = stuck[0]
+        raise ValueError(f"{name}: core not running at code {code}, {temp:g} C "
+                         f"({running * 1e3:.1f} mV across G2)")
+    return [(code, temp, vref) for code, temp, vref, _ in points]

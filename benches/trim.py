@@ -30,60 +30,18 @@ def environment():
         raise BenchError(f"{missing} is not set, run this bench through signoff") from None
 
 
-# In one mismatch sample of 30 a nodeset on a and b alone let a code's sweep
-# leave the working solution, so vg and o1 start near their working values too.
-NODESET = f"{reference.NODESET} v(xdut.vg)={TRIM_VDD - 1.3:.2f} v(xdut.o1)=1.1"
-
-
 def deck(header, netlist, body):
-    pins = "\n".join(f"vpin{bit} pin{bit} 0 dc 0\nrpin{bit} pin{bit} trim{bit} 1k" for bit in range(6))
-    return f"""arnbg trim bench
-.include {header}
-.include {netlist}
-.include {ROOT / 'design' / 'arnbg.spice'}
-
-{reference.harness(f"dc {TRIM_VDD}", pins, NODESET)}
-
-.control
-set num_threads=1
-set numdgt=10
-save vref xdut.b xdut.b2
-{body}
-.endc
-.end
-"""
-
-
-def set_code(code, high):
-    return "\n".join(f"alter vpin{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(6))
-
-
-def sweep(code, temps):
-    return sweep_run.commands(code, *temps)
-
-
-def read_points(name, text):
-    """(code, temp, vref, running) from the echo lines of one run, in order."""
-    try:
-        return sweep_run.read(text)
-    except ValueError as error:
-        raise BenchError(f"{name}.log: {error}") from None
+    return reference.command_deck("arnbg trim bench", header, netlist, TRIM_VDD, body)
 
 
 def run(folder, name, text):
     # signoff gives the run its .spiceinit
     try:
-        stdout = ngspice.run(folder, name, text, init=False)
+        return reference.run_sweeps(folder, name, text)
     except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
-
-    points = read_points(name, stdout)
-    stuck = sweep_run.stuck(points)
-    if stuck:
-        code, temp, running = stuck[0]
-        raise BenchError(f"{name}: core not running at code {code}, {temp:g} C "
-                         f"({running * 1e3:.1f} mV across G2)")
-    return [(code, temp, vref) for code, temp, vref, _ in points]
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def main():
@@ -92,7 +50,7 @@ def main():
     # Every code at the trim supply and temperature
     body = []
     for code in range(trim.CODE_COUNT):
-        body += [set_code(code, TRIM_VDD), sweep(code, (TRIM_TEMP, TRIM_TEMP, 1))]
+        body += [reference.set_code(code, TRIM_VDD), sweep_run.commands(code, TRIM_TEMP, TRIM_TEMP, 1)]
     points = run(folder, "codes", deck(header, netlist, "\n".join(body)))
     table = {code: vref for code, _, vref in points}
     if sorted(table) != list(range(trim.CODE_COUNT)) or len(points) != trim.CODE_COUNT:
@@ -115,8 +73,8 @@ def main():
           f"check {table[code]:.6f} V at {TRIM_VDD} V")
 
     # The trimmed part at this row's supply over temperature
-    body = [set_code(code, vdd), f"alter vsup dc = {vdd}",
-            sweep(code, (TRIM_TEMP, TRIM_TEMP, 1)), sweep(code, TEMPS)]
+    body = [reference.set_code(code, vdd), f"alter vsup dc = {vdd}",
+            sweep_run.commands(code, TRIM_TEMP, TRIM_TEMP, 1), sweep_run.commands(code, *TEMPS)]
     points = run(folder, "trimmed", deck(header, netlist, "\n".join(body)))
     start, stop, step = TEMPS
     if len(points) != (stop - start) // step + 2:

@@ -1,24 +1,13 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
-from arnbg import sweep
+from arnbg import deck, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LOG = (CASES / "trim_echo.log").read_text()
 SWEEP_TEMPS = list(range(-40, 110, 5))
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
 
 
 def divider(supply, temp):
@@ -35,8 +24,8 @@ def replace_once(old, new):
 
 # Echo lines of an ngspice log
 
-def test_read_points_of_ngspice_log():
-    points = bench.read_points("trim_echo", LOG)
+def test_sweep_read_of_ngspice_log():
+    points = sweep.read(LOG)
 
     assert [point[:2] for point in points] == (
         [(0, 27.0), (32, 27.0), (63, 27.0), (32, 27.0)] + [(32, float(temp)) for temp in SWEEP_TEMPS])
@@ -47,18 +36,18 @@ def test_read_points_of_ngspice_log():
         assert running == pytest.approx(supply - divider(supply, temp), abs=5e-6)
 
 
-def test_read_points_keeps_vref_and_running_apart():
+def test_sweep_read_keeps_vref_and_running_apart():
     text = "temp 5 -40 27 105\nvref 5 0.601 0.600 0.599\nrunning 5 0.031 0.042 0.055\n"
-    assert bench.read_points("run", text) == [
+    assert sweep.read(text) == [
         (5, -40.0, 0.601, 0.031),
         (5, 27.0, 0.600, 0.042),
         (5, 105.0, 0.599, 0.055),
     ]
 
 
-def test_read_points_ignores_other_lines():
+def test_sweep_read_ignores_other_lines():
     text = "Circuit: arnbg trim bench\ntemperature 1 2\nvref_v = 0.6\ntemp 7 27\nvref 7 0.6\nrunning 7 0.04\n"
-    assert bench.read_points("run", text) == [(7, 27.0, 0.6, 0.04)]
+    assert sweep.read(text) == [(7, 27.0, 0.6, 0.04)]
 
 
 @pytest.mark.parametrize("edit", [
@@ -76,21 +65,21 @@ def test_read_points_ignores_other_lines():
     lambda text: "temp 9\nvref 9\nrunning 9\n",
 ], ids=["code_vref", "code_running", "missing_line", "extra_line", "short_vref", "long_temp",
         "word", "unit", "word_code", "fraction_code", "bare_keyword", "no_values"])
-def test_read_points_rejects_garbled_log(edit):
-    with pytest.raises(bench.BenchError):
-        bench.read_points("trim_echo", edit(LOG))
+def test_sweep_read_rejects_garbled_log(edit):
+    with pytest.raises(ValueError):
+        sweep.read(edit(LOG))
 
 
 @pytest.mark.parametrize("text", ["", "Circuit: arnbg trim bench\nngspice-45 done\n"], ids=["empty", "no_echo"])
-def test_read_points_rejects_log_without_points(text):
-    with pytest.raises(bench.BenchError):
-        bench.read_points("trim_echo", text)
+def test_sweep_read_rejects_log_without_points(text):
+    with pytest.raises(ValueError):
+        sweep.read(text)
 
 
 @pytest.mark.parametrize("word", ["nan", "inf"])
-def test_read_points_rejects_non_finite(word):
-    with pytest.raises(bench.BenchError):
-        bench.read_points("trim_echo", LOG.replace("running 0 0.333333", f"running 0 {word}"))
+def test_sweep_read_rejects_non_finite(word):
+    with pytest.raises(ValueError):
+        sweep.read(LOG.replace("running 0 0.333333", f"running 0 {word}"))
 
 
 # Trim pin levels
@@ -115,7 +104,7 @@ def pin_levels(text):
     (63, [0, 1, 2, 3, 4, 5]),
 ])
 def test_set_code_bit_order(code, high_bits):
-    levels = pin_levels(bench.set_code(code, 1.8))
+    levels = pin_levels(deck.set_code(code, 1.8))
     assert levels == {f"vpin{bit}": 1.8 if bit in high_bits else 0.0 for bit in range(6)}
 
 
