@@ -17,6 +17,11 @@ TRIM_TEMP = 27.0
 # The trim bench's sweep, -40 to 105 C in 5 C steps; every table also has 27 C
 SWEEP = "-40 105 5"
 
+# 27 C is reached from -40 C, whose second point it is. A run started at 27 C stopped
+# at its operating point in the extracted array (self-heating of the dummies), one
+# started at -40 C did not.
+TRIM_PAIR = f"-40 {TRIM_TEMP:g} {TRIM_TEMP + 40:g}"
+
 # Diode currents of the array, log spaced, 63 nA to 6.3 uA
 DIODE_LOG = (-7.2, -5.2, 0.05)
 
@@ -108,7 +113,8 @@ def swept(control_lines, outer, files, vectors):
     """dc temp sweeps, inner, against an outer source sweep, at the sweep and at 27 C."""
     source, start, stop, step = outer
     lines = []
-    for temps, filename in ((SWEEP, files[0]), (f"{TRIM_TEMP:g} {TRIM_TEMP:g} 1", files[1])):
+    for temps, filename in ((SWEEP, files[0]), (TRIM_PAIR, files[1])):
+        lines.append("reset")
         lines += control_lines
         lines.append(f"dc temp {temps} {source} {start:.6g} {stop:.6g} {step:.6g}")
         lines.append(f"wrdata {filename} {' '.join(vectors)}")
@@ -133,7 +139,8 @@ def merge(sweep, trim, outer_count):
 def read_swept(folder, name, vectors, outer_count):
     temps = temperatures()
     sweep = columns(folder, f"{name}_sweep.txt", vectors, temps.size * outer_count)
-    trim = columns(folder, f"{name}_trim.txt", vectors, outer_count)
+    pair = columns(folder, f"{name}_trim.txt", vectors, 2 * outer_count)
+    trim = {name: column.reshape(outer_count, 2)[:, 1] for name, column in pair.items()}
     return merge(sweep, trim, outer_count)
 
 
@@ -296,7 +303,7 @@ xm vdd 0 vg a b vref ib i2b tail sense vcn arnbg_mirror"""
     vectors = "i(vma) i(vmb) i(vmv) i(vmib) i(vmi2b) v(vg) v(iinx)"
     control = f"""dc temp {SWEEP}
 wrdata mirror_sweep.txt {vectors}
-dc temp {TRIM_TEMP:g} {TRIM_TEMP:g} 1
+dc temp {TRIM_PAIR}
 wrdata mirror_trim.txt {vectors}"""
     return Deck("mirror", circuit, control)
 
