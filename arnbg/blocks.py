@@ -26,12 +26,13 @@ TRIM_PAIR = f"-40 {TRIM_TEMP:g} {TRIM_TEMP + 40:g}"
 DIODE_LOG = (-7.2, -5.2, 0.05)
 
 # Resistor and G2 network voltages, Q3 base voltages, k mirror input currents (Isq
-# is 0.28 to 0.79 uA over the box)
+# is 0.28 to 0.79 uA over the box, and the table reaches 2 uA so that a squarer
+# subtracting too little still reads)
 RESISTOR_V = (0.3, 1.0, 0.05)
 G2_V = (0.3, 0.9, 0.05)
 G2_DROP_V = 0.054
 Q3_V = (0.35, 0.95, 0.01)
-K_INPUT = (100e-9, 1.2e-6, 50e-9)
+K_INPUT = (100e-9, 2.0e-6, 50e-9)
 
 # Uncascoded mirror outputs the model does not use, held near their voltages in
 # the reference at tt: the amplifier's tail above node a, the start-up's sense diode
