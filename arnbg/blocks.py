@@ -270,6 +270,10 @@ def offset_table(folder):
 
 # Mirror ratios, outputs held at the core's voltages, ib and i2b loaded by the squarer
 
+MIRROR_VECTORS = ["i(vma)", "i(vmb)", "i(vmv)", "i(vmib)", "i(vmi2b)", "i(vmt)", "v(vg)", "v(vcn)",
+                  "v(iinx)", "v(ibx)", "v(i2bx)", "v(isq)"]
+
+
 def mirror_deck(vdd, temps, master, va, vb, iin):
     circuit = f"""vdd vdd 0 {vdd:g}
 
@@ -285,7 +289,8 @@ vvref vrefx 0 0.6
 vmv vref vrefx 0
 
 * {TAIL_ABOVE_A_V:g} V above a for the tail, a fixed voltage for the sense diode
-btail tail 0 v = {pwl(temps, np.asarray(va) + TAIL_ABOVE_A_V)}
+btail tailx 0 v = {pwl(temps, np.asarray(va) + TAIL_ABOVE_A_V)}
+vmt tail tailx 0
 vsense sense 0 {SENSE_V:g}
 
 * ib and i2b into the squarer, with Iin at its value in the core
@@ -301,15 +306,12 @@ xnl_4 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 xnl_5 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 
 xm vdd 0 vg a b vref ib i2b tail sense vcn arnbg_mirror"""
-    vectors = "i(vma) i(vmb) i(vmv) i(vmib) i(vmi2b) v(vg) v(iinx)"
+    vectors = " ".join(MIRROR_VECTORS)
     control = f"""dc temp {SWEEP}
 wrdata mirror_sweep.txt {vectors}
 dc temp {TRIM_PAIR}
 wrdata mirror_trim.txt {vectors}"""
     return Deck("mirror", circuit, control)
-
-
-MIRROR_VECTORS = ["i(vma)", "i(vmb)", "i(vmv)", "i(vmib)", "i(vmi2b)", "v(vg)", "v(iinx)"]
 
 
 def mirror_table(folder):
@@ -364,3 +366,140 @@ def curv_tables(folder):
     inputs = points(*K_INPUT)
     _, k = read_swept(folder, "k", ["i(vout)"], inputs.size)
     return temps, volts, q3["i(vmin)"], -q3["i(vsa)"], inputs, k["i(vout)"]
+
+
+# Noise of each block at the model's operating point, 27 C. Currents are read as
+# voltages across noiseless 1 V/A transresistances, so densities are in A^2/Hz.
+
+NOISE_START_HZ = 0.1
+NOISE_STOP_HZ = 1e5
+NOISE_POINTS = 20
+
+
+@dataclass
+class Noise:
+    """A block's noise deck: its circuit and, for each run, the output and the input source."""
+    name: str
+    circuit: str
+    runs: list
+
+
+def noise_text(noise, header):
+    lines = [f"option temp={TRIM_TEMP:g}", "op"]
+    for number, (label, output, source) in enumerate(noise.runs):
+        lines += [
+            f"noise v({output}) {source} dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
+            f"setplot noise{2 * number + 1}",
+            f"write {noise.name}_{label}.raw",
+        ]
+    control = "\n".join(["set sqrnoise", "set filetype=ascii"] + lines)
+    # KLU gives wrong .noise results, so the Sparse solver is pinned
+    return text(Deck(f"noise_{noise.name}", noise.circuit + "\n.options sparse", control), header)
+
+
+def run_noise(folder, noise, header, init):
+    name = f"noise_{noise.name}"
+    try:
+        ngspice.run(folder, name, noise_text(noise, header), init=init)
+    except ngspice.NgspiceError as error:
+        raise BlockError(f"block noise {noise.name}: {error}") from None
+    log = (Path(folder) / f"{name}.log").read_text()
+    if re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", log, re.MULTILINE | re.IGNORECASE):
+        raise BlockError(f"block noise {noise.name}: ngspice reported an error, see {Path(folder) / name}.log")
+    return {label: Path(folder) / f"{noise.name}_{label}.raw" for label, _, _ in noise.runs}
+
+
+def amp_noise(vdd, va, vb, vg, vcn, tail):
+    """Input pair at the core's voltages, tail and cascode bias ideal, vg held."""
+    circuit = f"""vdd vdd 0 {vdd:.6g}
+vinp inp 0 dc {va:.9g} ac 1
+vinn inn 0 dc {vb:.9g}
+itail vdd tail dc {tail:.6g}
+vvcn vcn 0 dc {vcn:.6g}
+vvg vgx 0 dc {vg:.6g}
+vmg vgx vg 0
+hout out 0 vmg 1
+xa vdd 0 inp inn vg tail vcn o1 arnbg_amp"""
+    return Noise("amp", circuit, [("vg", "out", "vinp")])
+
+
+def mirror_noise(vdd, master, volts):
+    """Every output held at its voltage; the master fed from a noiseless source."""
+    lines = [f"vdd vdd 0 dc {vdd:.6g} ac 1", f"isink vg 0 dc {master:.6g}"]
+    runs = []
+    for node in ("a", "b", "vref", "ib", "i2b", "tail", "sense"):
+        lines += [f"v{node}x {node}x 0 dc {volts[node]:.6g}", f"vm{node} {node} {node}x 0",
+                  f"h{node} out{node} 0 vm{node} 1"]
+        if node in ("a", "b", "vref", "ib", "i2b"):
+            runs.append((node, f"out{node}", "vdd"))
+    lines.append("xm vdd 0 vg a b vref ib i2b tail sense vcn arnbg_mirror")
+    return Noise("mirror", "\n".join(lines), runs)
+
+
+def rnet_noise(va, vb, vref):
+    circuit = f"""vxa xa 0 dc {va:.6g} ac 1
+vxb xb 0 dc {vb:.6g}
+vxr xr 0 dc {vref:.6g}
+vma xa a 0
+vmb xb b 0
+vmr xr vref 0
+ha outa 0 vma 1
+hb outb 0 vmb 1
+hr outr 0 vmr 1
+xr a b b b b b b b b vref 0 arnbg_rnet"""
+    return Noise("rnet", circuit, [("r1a", "outa", "vxa"), ("r1b", "outb", "vxa"), ("r3", "outr", "vxa")])
+
+
+def g2_noise(vdd, code, vb, vb2):
+    pins = "\n".join(f"rt{bit} trim{bit} {'vdd' if code >> bit & 1 else '0'} 1k" for bit in range(6))
+    circuit = f"""vdd vdd 0 dc {vdd:.6g} ac 1
+{pins}
+vxb b 0 dc {vb:.9g}
+vxb2 xb2 0 dc {vb2:.9g}
+vmb2 xb2 b2 0
+hout out 0 vmb2 1
+va a 0 0.6
+vr vref 0 0.6
+xr a b b2 s0 s1 s2 l3 l4 l5 vref 0 arnbg_rnet
+xsw vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5 arnbg_trimsw"""
+    return Noise("g2", circuit, [("g2", "out", "vdd")])
+
+
+def qarray_noise(va, vb2):
+    circuit = f"""vxa xa 0 dc {va:.9g} ac 1
+vxb2 xb2 0 dc {vb2:.9g}
+vma xa a 0
+vmb2 xb2 b2 0
+ha outa 0 vma 1
+hb outb 0 vmb2 1
+xq a b2 0 arnbg_qarray"""
+    return Noise("qarray", circuit, [("q1", "outa", "vxa"), ("q2", "outb", "vxa")])
+
+
+def squarer_noise(vdd, ib, i2b, iin, visq):
+    """The squarer on noiseless bias and input currents, its output held."""
+    circuit = f"""vdd vdd 0 dc {vdd:.6g} ac 1
+iib vdd ib dc {ib:.6g}
+ii2b vdd i2b dc {i2b:.6g}
+iin iin 0 dc {iin:.6g}
+vxsq xsq 0 dc {visq:.6g}
+vmsq isq xsq 0
+hout out 0 vmsq 1
+xsq vdd 0 ib iin i2b isq arnbg_squarer"""
+    return Noise("squarer", circuit, [("sq", "out", "vdd")])
+
+
+def curv_noise(vdd, vg, va, viin, isq, vref):
+    """Q3 with its cascode into a held iin, and the k mirror from a noiseless Isq."""
+    circuit = f"""vdd vdd 0 dc {vdd:.6g} ac 1
+vvg vg 0 dc {vg:.6g}
+vsa a 0 dc {va:.9g}
+vxin xin 0 dc {viin:.6g}
+vmin xin iin 0
+hin outin 0 vmin 1
+iisq vdd isq dc {isq:.6g}
+vxr xr 0 dc {vref:.6g}
+vmr vref xr 0
+hr outr 0 vmr 1
+xc vdd 0 vg a iin isq vref arnbg_curv"""
+    return Noise("curv", circuit, [("iin", "outin", "vdd"), ("k", "outr", "vdd")])

@@ -23,6 +23,7 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from arnbg import blocks, deck, ngspice, trim
+from arnbg import noise as noise_data
 from arnbg.measure import box_tc_ppm
 
 # Squarer ratios as drawn: the loop bias is 3 of the 4 ib units, and the 2IB sink is
@@ -82,6 +83,10 @@ class Tables:
     k_in: np.ndarray = None
     k_out: np.ndarray = None
     mirror: dict = None
+    mirror_a: np.ndarray = None
+    mirror_master: np.ndarray = None
+    mirror_tail: np.ndarray = None
+    mirror_volts: dict = None
     squarer_in: np.ndarray = None
     squarer_out: np.ndarray = None
     squarer_ib: np.ndarray = None
@@ -233,6 +238,124 @@ class Model:
         return box_tc_ppm(self.t.temps, [point.vref for point in self.sweep(code)])
 
 
+# Noise
+
+# The benches' output load: with R3 it sets the output pole, which every source sees,
+# since each reaches VREF as a current into the vref node.
+LOAD_F = 2e-12
+
+# Sensitivity steps: a current small against the core's 4 uA, an offset against 1 mV
+STEP_A = 1e-10
+STEP_V = 1e-5
+
+# Each perturbation of the model and the block noise runs that feed it. The mirror's
+# master is left out: the loop holds vg, so its noise moves every output together and
+# the amplifier takes it out. Every other generator of a block's run counts.
+SOURCES = {
+    "vos": [("amp", "vg")],
+    "a": [("rnet", "r1a"), ("qarray", "q1"), ("mirror", "a")],
+    "b": [("rnet", "r1b"), ("mirror", "b")],
+    "g2": [("g2", "g2")],
+    "b2": [("qarray", "q2")],
+    "vref": [("rnet", "r3"), ("mirror", "vref")],
+    "ib": [("mirror", "ib")],
+    "i2b": [("mirror", "i2b")],
+    "iin": [("curv", "iin")],
+    "sq": [("squarer", "sq")],
+    "k": [("curv", "k")],
+}
+MASTER = "xm.xm0_"
+
+
+def sensitivities(model, code):
+    """dVREF/d(perturbation) at 27 C, by central differences."""
+    gains = {}
+    for name in SOURCES:
+        step = STEP_V if name == "vos" else STEP_A
+        high = model.solve(blocks.TRIM_TEMP, code, **{name: step}).vref
+        low = model.solve(blocks.TRIM_TEMP, code, **{name: -step}).vref
+        gains[name] = (high - low) / (2 * step)
+    return gains
+
+
+def block_density(path, leave_out=None, input_referred=False):
+    """A block run's density from its generators, and its frequencies.
+
+    input_referred divides by the run's gain squared, the ratio of ngspice's output
+    and input spectra.
+    """
+    data = noise_data.read_noise(path)
+    generators = noise_data.pick_generators(data)
+    kept = [row for row, device in enumerate(generators.devices)
+            if leave_out is None or not device.startswith(leave_out)]
+    if not kept:
+        raise ModelError(f"{path}: no noise generator")
+    density = generators.values[kept].sum(axis=0)
+    if input_referred:
+        spectra = dict(zip(data.names, data.values))
+        gain = spectra["onoise_spectrum"] / spectra["inoise_spectrum"]
+        if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+            raise ModelError(f"{path}: no gain from the input to the output")
+        density = density / gain
+    return generators.frequency, density
+
+
+@dataclass
+class NoiseResult:
+    frequency: np.ndarray
+    density: np.ndarray
+    by_source: dict
+    gains: dict
+
+    def band_uv(self, low, high, density=None):
+        return noise_data.band_rms(self.frequency, self.density if density is None else density, low, high) * 1e6
+
+
+def noise(model, runner, code):
+    """Output noise density at 27 C and code, from .noise of every block."""
+    t = model.t
+    j = model.index(blocks.TRIM_TEMP)
+    point = model.solve(blocks.TRIM_TEMP, code)
+    level = point.current / t.mirror_a[j]
+    volts = t.mirror_volts
+    mirror_volts = {"a": point.va, "b": point.vb, "vref": point.vref, "ib": volts["ib"][j],
+                    "i2b": volts["i2b"][j], "tail": point.va + blocks.TAIL_ABOVE_A_V, "sense": blocks.SENSE_V}
+    decks = [
+        blocks.amp_noise(runner.vdd, point.va, point.vb, volts["vg"][j], volts["vcn"][j], t.mirror_tail[j] * level),
+        blocks.mirror_noise(runner.vdd, t.mirror_master[j] * level, mirror_volts),
+        blocks.rnet_noise(point.va, point.vb, point.vref),
+        blocks.g2_noise(runner.vdd, code, point.vb, point.vb2),
+        blocks.qarray_noise(point.va, point.vb2),
+        blocks.squarer_noise(runner.vdd, model.mirror("ib", j) * point.current,
+                             model.mirror("i2b", j) * point.current, point.iin, volts["isq"][j]),
+        blocks.curv_noise(runner.vdd, volts["vg"][j], point.va, volts["iin"][j], point.isq, point.vref),
+    ]
+    files = {}
+    for block in decks:
+        runner.log.append(f"noise_{block.name}")
+        files[block.name] = blocks.run_noise(runner.folder, block, runner.header, runner.init)
+
+    gains = sensitivities(model, code)
+    frequency = None
+    by_source = {}
+    for name, parts in SOURCES.items():
+        total = 0.0
+        for block, label in parts:
+            found, density = block_density(files[block][label], leave_out=MASTER if block == "mirror" else None,
+                                           input_referred=block == "amp")
+            if frequency is None:
+                frequency = found
+            elif found.shape != frequency.shape or not np.allclose(found, frequency, rtol=1e-9):
+                raise ModelError(f"noise run {block} {label}: frequencies differ from the other runs")
+            total = total + density
+        by_source[name] = gains[name] ** 2 * total
+
+    pole = 1.0 / (2 * math.pi * abs(gains["vref"]) * LOAD_F)
+    shape = 1.0 / (1.0 + (frequency / pole) ** 2)
+    by_source = {name: density * shape for name, density in by_source.items()}
+    return NoiseResult(frequency, sum(by_source.values()), by_source, gains)
+
+
 # Block runs
 
 @dataclass
@@ -283,6 +406,11 @@ def characterise(runner):
         raise ModelError("mirror run: no current into node a")
     tables.mirror = {"b": mirror["i(vmb)"] / out_a, "v": mirror["i(vmv)"] / out_a,
                      "ib": mirror["i(vmib)"] / out_a, "i2b": mirror["i(vmi2b)"] / out_a}
+    tables.mirror_a = out_a
+    tables.mirror_master = current
+    tables.mirror_tail = mirror["i(vmt)"]
+    tables.mirror_volts = {"vg": mirror["v(vg)"], "vcn": mirror["v(vcn)"], "iin": mirror["v(iinx)"],
+                           "ib": mirror["v(ibx)"], "i2b": mirror["v(i2bx)"], "isq": mirror["v(isq)"]}
 
     runner.run(blocks.curv_deck(runner.vdd, temps, mirror["v(vg)"], mirror["v(iinx)"]))
     _, tables.q3_volts, tables.ic3, tables.ib3, tables.k_in, tables.k_out = blocks.curv_tables(folder)
@@ -380,7 +508,7 @@ def main(argv=None):
             folder = Path(args.out) if args.out else Path(scratch)
             runner = Runner(folder, header(args.corner, args.res, args.cap, args.hbt), vdd)
             model = characterise(runner)
-            report(model, f"{args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), {vdd:g} V, "
+            report(model, runner, f"{args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), {vdd:g} V, "
                           "schematic cells")
     except (ModelError, blocks.BlockError, ngspice.NgspiceError, ValueError) as error:
         print(f"arnbg.model: {error}", file=sys.stderr)
@@ -388,10 +516,30 @@ def main(argv=None):
     return 0
 
 
-def report(model, where):
+NOISE_NAMES = {
+    "vos": "amplifier, input-referred", "a": "node a: R1A, Q1, mirror a", "b": "node b: R1B, mirror b",
+    "g2": "G2 legs and switches", "b2": "Q2", "vref": "R3, mirror vref", "ib": "mirror ib", "i2b": "mirror i2b",
+    "iin": "Q3 and its cascode", "sq": "squarer", "k": "k mirror",
+}
+
+
+def noise_lines(result):
+    lines = [f"  {'source':30s} {'gain':>12s} {'0.1-10 Hz':>10s} {'10 Hz-100 kHz':>14s}"]
+    order = sorted(result.by_source, key=lambda name: -result.band_uv(10, 1e5, result.by_source[name]))
+    for name in order:
+        density = result.by_source[name]
+        unit = "V/V" if name == "vos" else "V/uA"
+        gain = result.gains[name] * (1 if name == "vos" else 1e-6)
+        lines.append(f"  {NOISE_NAMES[name]:30s} {gain:8.3f} {unit:4s} {result.band_uv(0.1, 10, density):8.2f} uV "
+                     f"{result.band_uv(10, 1e5, density):10.2f} uV")
+    return lines
+
+
+def report(model, runner, where):
     result, readings = model.own_trim()
     code = result.code
     sweep = model.sweep(code)
+    noise_result = noise(model, runner, code)
     print(f"arnbg model at {where}")
     print(f"trim at 27 C from codes {', '.join(str(c) for c, _ in readings)}: code {code} ({result.trim})")
     print()
@@ -402,7 +550,12 @@ def report(model, where):
     for point in sweep:
         print(f"{point.temp:6.1f}  {point.vref:.6f}")
     print()
+    print("output noise at 27 C, by source")
+    print("\n".join(noise_lines(noise_result)))
+    print()
     print(f"tc_ppm = {box_tc_ppm(model.t.temps, [p.vref for p in sweep]):.3f}")
+    print(f"noise_lf_uv = {noise_result.band_uv(0.1, 10):.3f}")
+    print(f"noise_hf_uv = {noise_result.band_uv(10, 1e5):.3f}")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from arnbg import blocks, deck as reference, model as arnbg_model, ngspice, sweep, trim  # noqa: E402
+from arnbg import noise as noise_data  # noqa: E402
 from arnbg.measure import box_tc_ppm  # noqa: E402
 
 TEMPS = blocks.SWEEP.split()
@@ -62,6 +63,26 @@ class Transistors:
         return [next(vref for t, vref in found.items() if abs(t - temp) < 1e-6) for temp in temps]
 
 
+def reference_noise(header, netlist, folder, vdd):
+    """The noise bench's own deck on the whole reference: (lf, hf) in uV rms."""
+    lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    top = ".include ../design/arnbg.spice"
+    if top not in lines:
+        raise BenchError(f"benches/noise.sp does not include the top level as {top!r}")
+    lines = [f".include {ROOT / 'design' / 'arnbg.spice'}" if line == top else line.replace("{vdd}", f"{vdd:g}")
+             for line in lines]
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+    try:
+        ngspice.run(folder, "reference_noise", text, init=False)
+        generators = noise_data.pick_generators(noise_data.read_noise(folder / "noise.raw"))
+        figures, _, _ = noise_data.report(generators)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
+    except (OSError, ValueError) as error:
+        raise BenchError(f"noise of the whole reference: {error}") from None
+    return figures["noise_lf_uv"], figures["noise_hf_uv"]
+
+
 def main():
     header, netlist, folder, vdd = environment()
 
@@ -91,6 +112,15 @@ def main():
     for temp, m, p in zip(temps, measured, predicted):
         print(f"model: {temp:6.1f}  {m:.6f}  {p:.6f}  {(p - m) * 1e6:+.1f}")
 
+    # Noise at 27 C and the transistors' code: the model from .noise of its blocks, and
+    # the whole reference's noise bench beside it
+    noise = arnbg_model.noise(model, runner, code)
+    model_lf, model_hf = noise.band_uv(0.1, 10), noise.band_uv(10, 1e5)
+    reference_lf, reference_hf = reference_noise(header, netlist, folder, vdd)
+    print("model: output noise at 27 C, by source")
+    for line in arnbg_model.noise_lines(noise):
+        print(f"model: {line}")
+
     print(f"code = {code}")
     print(f"own_code = {own.code}")
     print(f"err_mv = {errors[worst] * 1e3:.4f}")
@@ -98,6 +128,12 @@ def main():
     print(f"tc_ppm = {box_tc_ppm(temps, own_sweep):.3f}")
     print(f"tc_at_code_ppm = {box_tc_ppm(temps, predicted):.3f}")
     print(f"transistors_tc_ppm = {box_tc_ppm(temps, measured):.3f}")
+    print(f"noise_lf_uv = {model_lf:.3f}")
+    print(f"noise_hf_uv = {model_hf:.3f}")
+    print(f"reference_noise_lf_uv = {reference_lf:.3f}")
+    print(f"reference_noise_hf_uv = {reference_hf:.3f}")
+    print(f"noise_lf_err_pct = {(model_lf / reference_lf - 1) * 100:.2f}")
+    print(f"noise_hf_err_pct = {(model_hf / reference_hf - 1) * 100:.2f}")
     return 0
 
 
