@@ -368,7 +368,7 @@ def curv_tables(folder):
     return temps, volts, q3["i(vmin)"], -q3["i(vsa)"], inputs, k["i(vout)"]
 
 
-# Noise of each block at the model's operating point, 27 C. Currents are read as
+# Noise of each block at the model's operating point. Currents are read as
 # voltages across noiseless 1 V/A transresistances, so densities are in A^2/Hz.
 
 NOISE_START_HZ = 0.1
@@ -384,8 +384,8 @@ class Noise:
     runs: list
 
 
-def noise_text(noise, header):
-    lines = [f"option temp={TRIM_TEMP:g}", "op"]
+def noise_text(noise, header, temp):
+    lines = [f"option temp={temp:g}", "op"]
     for number, (label, output, source) in enumerate(noise.runs):
         lines += [
             f"noise v({output}) {source} dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1",
@@ -397,10 +397,10 @@ def noise_text(noise, header):
     return text(Deck(f"noise_{noise.name}", noise.circuit + "\n.options sparse", control), header)
 
 
-def run_noise(folder, noise, header, init):
+def run_noise(folder, noise, header, init, temp):
     name = f"noise_{noise.name}"
     try:
-        ngspice.run(folder, name, noise_text(noise, header), init=init)
+        ngspice.run(folder, name, noise_text(noise, header, temp), init=init)
     except ngspice.NgspiceError as error:
         raise BlockError(f"block noise {noise.name}: {error}") from None
     log = (Path(folder) / f"{name}.log").read_text()

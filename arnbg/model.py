@@ -267,13 +267,13 @@ SOURCES = {
 MASTER = "xm.xm0_"
 
 
-def sensitivities(model, code):
-    """dVREF/d(perturbation) at 27 C, by central differences."""
+def sensitivities(model, code, temp):
+    """dVREF/d(perturbation) by central differences."""
     gains = {}
     for name in SOURCES:
         step = STEP_V if name == "vos" else STEP_A
-        high = model.solve(blocks.TRIM_TEMP, code, **{name: step}).vref
-        low = model.solve(blocks.TRIM_TEMP, code, **{name: -step}).vref
+        high = model.solve(temp, code, **{name: step}).vref
+        low = model.solve(temp, code, **{name: -step}).vref
         gains[name] = (high - low) / (2 * step)
     return gains
 
@@ -311,11 +311,11 @@ class NoiseResult:
         return noise_data.band_rms(self.frequency, self.density if density is None else density, low, high) * 1e6
 
 
-def noise(model, runner, code):
-    """Output noise density at 27 C and code, from .noise of every block."""
+def noise(model, runner, code, temp=blocks.TRIM_TEMP):
+    """Output noise density at a temperature and code, from .noise of every block."""
     t = model.t
-    j = model.index(blocks.TRIM_TEMP)
-    point = model.solve(blocks.TRIM_TEMP, code)
+    j = model.index(temp)
+    point = model.solve(temp, code)
     level = point.current / t.mirror_a[j]
     volts = t.mirror_volts
     mirror_volts = {"a": point.va, "b": point.vb, "vref": point.vref, "ib": volts["ib"][j],
@@ -333,9 +333,9 @@ def noise(model, runner, code):
     files = {}
     for block in decks:
         runner.log.append(f"noise_{block.name}")
-        files[block.name] = blocks.run_noise(runner.folder, block, runner.header, runner.init)
+        files[block.name] = blocks.run_noise(runner.folder, block, runner.header, runner.init, temp)
 
-    gains = sensitivities(model, code)
+    gains = sensitivities(model, code, temp)
     frequency = None
     by_source = {}
     for name, parts in SOURCES.items():
@@ -550,7 +550,7 @@ def report(model, runner, where):
     for point in sweep:
         print(f"{point.temp:6.1f}  {point.vref:.6f}")
     print()
-    print("output noise at 27 C, by source")
+    print("output noise at 27 C and the model's code, by source")
     print("\n".join(noise_lines(noise_result)))
     print()
     print(f"tc_ppm = {box_tc_ppm(model.t.temps, [p.vref for p in sweep]):.3f}")

@@ -22,7 +22,8 @@ class BenchError(Exception):
 def environment():
     try:
         return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]))
     except KeyError as missing:
         raise BenchError(f"{missing} is not set, run this bench through signoff") from None
 
@@ -84,7 +85,7 @@ def reference_noise(header, netlist, folder, vdd):
 
 
 def main():
-    header, netlist, folder, vdd = environment()
+    header, netlist, folder, vdd, corner_temp = environment()
 
     # Blocks, then the model
     runner = arnbg_model.Runner(folder, f".include {header}\n.include {netlist}", vdd, init=False)
@@ -112,12 +113,12 @@ def main():
     for temp, m, p in zip(temps, measured, predicted):
         print(f"model: {temp:6.1f}  {m:.6f}  {p:.6f}  {(p - m) * 1e6:+.1f}")
 
-    # Noise at 27 C and the transistors' code: the model from .noise of its blocks, and
-    # the whole reference's noise bench beside it
-    noise = arnbg_model.noise(model, runner, code)
+    # Noise at the corner's temperature and the transistors' code: the model from .noise
+    # of its blocks, and the whole reference's noise bench beside it
+    noise = arnbg_model.noise(model, runner, code, corner_temp)
     model_lf, model_hf = noise.band_uv(0.1, 10), noise.band_uv(10, 1e5)
     reference_lf, reference_hf = reference_noise(header, netlist, folder, vdd)
-    print("model: output noise at 27 C, by source")
+    print(f"model: output noise at {corner_temp:g} C, by source")
     for line in arnbg_model.noise_lines(noise):
         print(f"model: {line}")
 
