@@ -488,6 +488,8 @@ def main(argv=None):
     parser.add_argument("--cap", default="typ", help="capacitor corner")
     parser.add_argument("--hbt", default="typ", help="npn13G2 corner")
     parser.add_argument("--vdd", default="3.3", help="supply in V, 3.0 to 3.6")
+    parser.add_argument("--temp", default="27", help="temperature of the noise figures in C, "
+                        "-40 to 105 in 5 C steps, or 27")
     parser.add_argument("--out", default=None, help="folder for the block runs (default: a temporary one)")
     args = parser.parse_args(argv)
 
@@ -502,13 +504,19 @@ def main(argv=None):
         parser.error(f"--vdd {args.vdd!r} is not a number")
     if not 3.0 <= vdd <= 3.6:
         parser.error(f"--vdd {vdd:g} is outside 3.0 to 3.6 V")
+    try:
+        temp = float(args.temp)
+    except ValueError:
+        parser.error(f"--temp {args.temp!r} is not a number")
+    if not any(abs(temp - t) < 1e-9 for t in list(blocks.temperatures()) + [blocks.TRIM_TEMP]):
+        parser.error(f"--temp {temp:g} is not one of the tables' temperatures, -40 to 105 C in 5 C steps, or 27")
 
     try:
         with tempfile.TemporaryDirectory(prefix="arnbg-model-") as scratch:
             folder = Path(args.out) if args.out else Path(scratch)
             runner = Runner(folder, header(args.corner, args.res, args.cap, args.hbt), vdd)
             model = characterise(runner)
-            report(model, runner, f"{args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), {vdd:g} V, "
+            report(model, runner, temp, f"{args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), {vdd:g} V, "
                           "schematic cells")
     except (ModelError, blocks.BlockError, ngspice.NgspiceError, ValueError) as error:
         print(f"arnbg.model: {error}", file=sys.stderr)
@@ -535,11 +543,11 @@ def noise_lines(result):
     return lines
 
 
-def report(model, runner, where):
+def report(model, runner, temp, where):
     result, readings = model.own_trim()
     code = result.code
     sweep = model.sweep(code)
-    noise_result = noise(model, runner, code)
+    noise_result = noise(model, runner, code, temp)
     print(f"arnbg model at {where}")
     print(f"trim at 27 C from codes {', '.join(str(c) for c, _ in readings)}: code {code} ({result.trim})")
     print()
@@ -550,7 +558,7 @@ def report(model, runner, where):
     for point in sweep:
         print(f"{point.temp:6.1f}  {point.vref:.6f}")
     print()
-    print("output noise at 27 C and the model's code, by source")
+    print(f"output noise at {temp:g} C and the model's code, by source")
     print("\n".join(noise_lines(noise_result)))
     print()
     print(f"tc_ppm = {box_tc_ppm(model.t.temps, [p.vref for p in sweep]):.3f}")

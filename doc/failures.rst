@@ -346,3 +346,65 @@ kit's LU.b, which the project's rule measurement (``python -m arnbg.rules``
 in ``make layout``) reports. Fix: a device wider than long and over 17 um
 long gets a second tie on its left. The measurement now gives at most
 16.6 um in arnbg_squarer (make layout).
+
+Model tables read at one temperature
+------------------------------------
+
+The first block runs of the model swept the diode current as the inner
+variable and temperature as the outer one (``dc vsw ... temp -40 105 5``).
+The array's VBE at 63 nA then moved by 3 pA of current between -40 and -35 C,
+where it should move by a factor of two, so the bipolars never saw the new
+temperature. A loop of ``option temp`` runs instead stopped at 105 C.
+
+Fix: every table sweeps temperature as the inner variable (``dc temp -40 105
+5 vsw ...``), the form the trim bench has always used, and the tables read
+-40 C to 105 C as the transistors do.
+
+Extracted array stopped at a fresh 27 C operating point
+-------------------------------------------------------
+
+Through signoff, with the extracted arnbg_qarray and its ring of shorted
+dummy npn13G2, the model's 27 C run of the array (``dc temp 27 27 1 vsw
+...``) stopped at its first point: ngspice reported that the temperature
+limiting function received NaN and then gave up on the operating point. The
+same deck started at -40 C ran, and the schematic array ran at 27 C.
+
+Not mended at its cause, which is in the kit's self-heating model of a
+transistor whose terminals are all on vss. The 27 C points of every table are
+reached from -40 C instead (``dc temp -40 27 67``, second point kept), and a
+``reset`` starts each sweep from a fresh operating point.
+
+Q3's base current below zero when cold
+--------------------------------------
+
+The curvature block's table of Q3's base current was first read on a log
+scale, and the model stopped on a negative value: below about 0.5 V at
+-40 C the current out of node a into the nine bases is a leakage of the other
+sign. Fix: the base current is interpolated as a current, the collector
+current still on a log scale. The model's error against the transistors at
+tt, schematic, was 27 uV at worst after the change (105 C).
+
+Model noise compared at two temperatures
+----------------------------------------
+
+The first noise figures of the model were taken at 27 C at every corner,
+while the whole reference's noise bench runs at the corner's own temperature.
+At slow_cold_crossed (-40 C) the model read 25 % above the transistors from
+10 Hz to 100 kHz. Fix: the block noise runs and the model's operating point
+are at the corner's temperature. The model bench then gave -1.5 % to +1.4 %
+from 0.1 to 10 Hz and -2.9 % to +15.5 % from 10 Hz to 100 kHz over the five
+corners (signoff sim of the model bench).
+
+Overshoot after a supply dip
+----------------------------
+
+The dip bench (3.3 V to 1.5 V for 10 us) lifts VREF to 1.054 V at slow_cold,
+105 C, 3.3 V, 0.45 V above its final value, and above 1 V at two more hot
+cases, against 0.875 V at tt for the first cut. During the dip the core is out
+of balance (a at 0.485 V, b at 0.450 V) and the amplifier's first-stage output
+o1 ramps on the compensation capacitor from 0.864 V to 0.963 V. On the return
+edge the second stage therefore sinks too much from the mirror master,
+vdd - vg rises from 1.358 V to 1.592 V, and VREF follows until o1 comes back.
+Recovery within 1 % takes 15.2 us at worst (slow_cold_crossed, 105 C, 3.0 V),
+inside the project's 20 us row. Not mended: no row holds the overshoot, and
+the datasheet states it.

@@ -174,6 +174,8 @@ def test_bench_circuit_drops_title_and_control():
     (["--res", "nokit"], "unknown res corner"),
     (["--vdd", "abc"], "not a number"),
     (["--vdd", "5"], "outside 3.0 to 3.6"),
+    (["--temp", "26"], "not one of the tables' temperatures"),
+    (["--temp", "hot"], "not a number"),
 ])
 def test_bad_arguments_stop_with_a_clear_error(argv, words, capsys):
     with pytest.raises(SystemExit) as stop:
