@@ -27,8 +27,9 @@ Plan review
      - breaks vref_sigma
      - Every site of the array is nine parallel instances (Q1 9, Q2 72), Q3
        is nine. No ``m=`` on a matched device.
-     - vref_sigma (1.41 % over 30 samples at tt, signoff run). The array's
-       own VBE spread bench is not built yet (pending).
+     - vref_sigma (0.96 % over 30 samples at tt, signoff run), and the
+       spread of VBE(Q1) - VBE(Q2) over 30 samples in the array's own
+       configuration (signoff/arnbg_qarray.toml)
    * - 2
      - VREF goes as G2, and binary series segments make R2, not G2, linear
        in code. Code 32 then misses 0.600 V or the steps grow to 3.8 mV.
@@ -50,13 +51,15 @@ Plan review
      - breaks 30 ppm/C for production parts
      - Matching sized as in the plan. The TC after trim over 30 mismatch
        samples is a row of the project's own.
-     - not built yet (pending)
+     - the project's tc_mismatch row, missed and pending with its best
+       figure (see the third table)
    * - 5
      - The amplifier's offset reaches VREF with a gain of about 5.5, not 4.3.
      - degrades margin
      - Budgets use 5.5.
-     - vref_sigma. The amplifier's own offset bench is not built yet
-       (pending).
+     - vref_sigma, the amplifier's offset bench (amp_offset) and the
+       model's sensitivity of VREF to the offset (-5.46 V/V at tt, model
+       bench)
    * - 6
      - With vg held by a Miller stage, 45 dB at 10 kHz needs a 10 MHz
        crossing and leaves about 33 degrees of margin.
@@ -83,13 +86,14 @@ Plan review
      - a row passes in CI and fails on silicon
      - psrr, startup and the trim rows run at 3.0, 3.3 and 3.6 V. The crossed
        corners are run outside CI before the corners close.
-     - crossing runs, not made yet
+     - "Crossings" (doc), from ``make crossings``
    * - 10
      - A model that trims itself can pick a code one step away from the
        transistors' code.
      - breaks model_agreement
      - The model is evaluated at the transistors' code.
-     - model_agreement, not built yet (pending)
+     - model_agreement (model bench), which prints the model's own code
+       beside the transistors' code
    * - 11
      - squarer_law allows 5 % of 2IB, more than the TC margin, and k sized
        from an estimate over-corrects.
@@ -237,3 +241,46 @@ box: five MOS corners, both rppd and npn corners, -40, 27 and 105 C, 3.0 and
      - the faults check of signoff/arnbg.toml and
        signoff/arnbg_rnet.toml
 
+
+The model, its noise and the supply dip
+---------------------------------------
+
+The first-cut review also ran the output noise and a supply dip, which had no
+row. These cases, and one about the model itself, are covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Output noise 75.5 uV rms from 0.1 to 10 Hz and 168.6 uV rms from
+       10 Hz to 100 kHz at tt, half of the low band from the amplifier's
+       2u by 10u NMOS loads.
+     - no row, a datasheet figure
+     - The loads grew to 12u by 40u with the mismatch sizing. The model
+       predicts the noise from .noise of every block, summed from the
+       individual generators, with each block's noise referred to VREF by
+       the model's own sensitivities.
+     - the noise bench of the whole reference, and the project's
+       noise_model_lf and noise_model_hf rows (model within 20 % of it at
+       tt)
+   * - 2
+     - A dip of the supply to 1.5 V overshot VREF to 0.99 V at ff, 105 C,
+       3.0 V before it recovered in 4 us.
+     - no row, a datasheet figure
+     - A dip bench (3.3 V to 1.5 V for 10 us, 1 us edges) at every corner,
+       -40 and 105 C, 3.0, 3.3 and 3.6 V. The overshoot is stated in the
+       datasheet and not mended (see "Design failures").
+     - the project's dip_recovery row (within 1 % in 20 us)
+   * - 3
+     - A slip that moves the model and the transistors together, such as the
+       2IB subtraction mirror built at 1IB, leaves model_agreement met.
+     - a broken design passes unseen
+     - The model's own trimmed TC is a row at every corner, and the planted
+       fault i2b_mirror_1ib names it.
+     - the project's model_tc row; the faults check of signoff/arnbg.toml
