@@ -2,7 +2,7 @@ amp_offset_sigma, attempt 1: large pair with bodies on vdd
 ==========================================================
 
 Sizing: the amplifier and mirror of commit d71f40a, with every other cell as
-on this branch.
+in the kept design.
 
 - amplifier pair 200u by 10u (10 fingers), bodies on vdd;
 - loads 4u by 40u, second stage four 4u by 40u;

@@ -3,7 +3,7 @@ amp_offset_sigma, attempt 2: bodies on the tail, wide loads
 
 Sizing: attempt 1's amplifier and mirror, changed by hand as the record
 "tc_mismatch, attempt 2: bodies on the tail, wide loads" lists, with every
-other cell as on this branch.
+other cell as in the kept design.
 
 - amplifier pair 200u by 10u (10 fingers), bodies on the tail;
 - loads and second stage 16u by 40u;

@@ -1,7 +1,7 @@
 amp_offset_sigma, attempt 3: the kept sizing
 ============================================
 
-Sizing: the amplifier and mirror as on this branch (commit c75d16c).
+Sizing: the amplifier and mirror as in the kept design (commit c75d16c).
 
 - amplifier pair 100u by 10u (5 fingers), bodies on the tail;
 - loads and second stage 12u by 40u;
