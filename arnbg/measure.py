@@ -1,8 +1,10 @@
 """Measurements shared by the arnbg benches."""
 
 import math
+import os
 import re
 from dataclasses import dataclass
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -195,3 +197,12 @@ def worst(values):
     checked = {name: _finite_number(value, name) for name, value in values.items()}
     name = max(checked, key=lambda key: abs(checked[key]))
     return name, checked[name]
+
+
+def run_folder(argv):
+    """A post script's run folder: its argument, or else SIGNOFF_DIR. None if neither is given."""
+    if argv:
+        return Path(argv[0])
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    return None

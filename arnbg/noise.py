@@ -1,13 +1,14 @@
 """Output noise of a .noise run, summed from its noise generators."""
 
 import math
-import os
 import sys
 from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from arnbg.measure import run_folder
 
 SCALE = "frequency"
 SPECTRA = ("inoise_spectrum", "onoise_spectrum")
@@ -355,12 +356,8 @@ def write_density(path, frequency, density):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        folder = Path(argv[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
+    folder = run_folder(sys.argv[1:] if argv is None else argv)
+    if folder is None:
         print("arnbg.noise: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:

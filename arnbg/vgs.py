@@ -1,9 +1,10 @@
 """Largest gate-source or gate-drain voltage of the hv MOS devices at the end of a run."""
 
 import math
-import os
 import sys
 from pathlib import Path
+
+from arnbg.measure import run_folder
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 
@@ -132,12 +133,8 @@ def vgs_max(devices, values):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        folder = Path(argv[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
+    folder = run_folder(sys.argv[1:] if argv is None else argv)
+    if folder is None:
         print("arnbg.vgs: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:

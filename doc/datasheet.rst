@@ -1,0 +1,397 @@
+arnbg datasheet
+===============
+
+arnbg is a trimmed, curvature-corrected 0.600 V voltage reference for the
+3.3 V analog domain, on IHP SG13G2 with sg13_hv MOS devices, npn13G2 bipolars
+and rppd resistors. After one trim at 27 C its output holds within 30 ppm/C
+from -40 to 105 C at every process and supply corner with nominal matching.
+
+A Banba core sums a VBE current and a PTAT current in R3, so the output sits
+well below the bandgap voltage. A two-stage amplifier holds the two core nodes
+equal and drives the diode master of a cascoded PMOS mirror, so the mirror gate
+follows vdd and supply rejection comes from the cascodes. A MOS translinear
+squarer returns a T^2 current that cancels the curvature of VBE. A 6-bit trim
+switches conductance in the PTAT leg, so that one reading at 27 C corrects both
+the output and its slope. A start-up circuit pulls the core up and lets go once
+a mirror copy passes half its target.
+
+The output is the top of R3 (about 150 kohm at 27 C) fed by a mirror current
+of about 4 uA, so it must see a high-impedance input such as a buffer or a
+comparator gate, and no DC load.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - supply
+     - ground, also the substrate of every device
+   * - vref
+     - output
+     - 0.600 V after trim, for up to 2 pF and no DC load
+   * - trim0 to trim5
+     - input
+     - static trim code, trim0 the least significant bit, driven to vss or to
+       the 3.3 V domain's supply; open pins read code 32 through 2 Mohm pulls
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply vdd
+     - 3.0 to 3.6 V
+     - sg13_hv gates are rated for 3.3 V; no gate sees more than 3.18 V
+   * - Junction temperature
+     - -40 to 105 C
+     -
+   * - Load on vref
+     - at most 2 pF, no DC load
+     - every figure below is taken with 2 pF
+   * - Supply path
+     - 1 ohm and 10 nH
+     - as in every testbench
+   * - Trim pins
+     - static, 0 V or vdd
+     - a pin driven against its pull draws 1.65 uA (3.3 V over 2 Mohm,
+       calculated)
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed, met or not, with the project's own
+rows after them. The source column says what was simulated. "Extracted core"
+means the drawn cells arnbg_qarray, arnbg_rnet and arnbg_squarer from their
+extracted netlists and every other block from its schematic, which is what
+every row of ``signoff run signoff/arnbg.toml`` simulates. "Model" is
+``arnbg.model``, built on block simulations at the same corner. The run
+column names the command; "sign-off" is ``signoff run signoff/arnbg.toml``
+as CI runs it, whose table is ``build/signoff/arnbg/spec/table.md``.
+
+Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, rppd bcs, npn wcs),
+fast_hot (ff, 3.6 V, 105 C, rppd wcs, npn bcs), slow_cold_crossed (ss, 3.0 V,
+-40 C, rppd wcs, npn bcs) and fast_hot_crossed (ff, 3.6 V, 105 C, rppd bcs, npn
+wcs). Where a row lists supplies or temperatures, each corner runs at each of
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 14 14 12 12
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst figure
+     - Source
+     - Run
+   * - Output after trim, error from 0.600 V
+     - 27 C, every corner, 3.0, 3.3 and 3.6 V, trimmed at 3.3 V
+     - ±0.5 %
+     - @vref_trimmed@
+     - extracted core
+     - sign-off
+   * - Box TC after trim
+     - -40 to 105 C, every corner, 3.0, 3.3 and 3.6 V, nominal matching
+     - at most 30 ppm/C
+     - @tc@
+     - extracted core
+     - sign-off
+   * - Box TC after trim, typical (stretch)
+     - tt
+     - at most 15 ppm/C
+     - @tc_typical@
+     - extracted core
+     - sign-off
+   * - Output sigma before trim
+     - code 32, tt, 30 mismatch samples
+     - at most 2 %
+     - @vref_sigma@
+     - extracted core
+     - sign-off
+   * - PSRR at 10 kHz
+     - every corner, -40, 27 and 105 C, 3.0, 3.3 and 3.6 V
+     - at least 45 dB
+     - @psrr_10k@
+     - extracted core
+     - sign-off
+   * - PSRR at 10 MHz (stretch)
+     - as above
+     - at least 30 dB
+     - @psrr_10m@
+     - extracted core
+     - sign-off
+   * - Settling to 1 % after a 10 us supply ramp
+     - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
+     - at most 20 us
+     - @startup@
+     - extracted core
+     - sign-off
+   * - Supply current
+     - tt
+     - at most 75 uA
+     - @supply_current@
+     - extracted core
+     - sign-off
+   * - Model against transistors after trim
+     - tt, every temperature point from -40 to 105 C, at the transistors'
+       code
+     - at most 1 mV
+     - @model_agreement@
+     - model and extracted core
+     - sign-off
+   * - Output at code 32, typical
+     - tt
+     - 0.588 to 0.612 V
+     - @vref_typical@
+     - extracted core
+     - sign-off
+   * - Output at code 32, every corner
+     - every corner
+     - 0.576 to 0.624 V
+     - @vref_untrimmed@
+     - extracted core
+     - sign-off
+   * - Trim range below and above code 32
+     - 27 C, every corner
+     - at least 10 %
+     - @trim_range@
+     - extracted core
+     - sign-off
+   * - Settling after a 10 us ramp, mismatch
+     - tt, -40 and 105 C, 30 samples
+     - at most 20 us
+     - @startup_mismatch@
+     - extracted core
+     - sign-off
+   * - Loop phase margin
+     - every corner, -40, 27 and 105 C
+     - at least 45 deg
+     - @loop_phase_margin@
+     - extracted core
+     - sign-off
+   * - Loop gain margin
+     - every corner, -40, 27 and 105 C
+     - at least 10 dB
+     - @loop_gain_margin@
+     - extracted core
+     - sign-off
+   * - Squarer law error, of 2IB
+     - \|Iin\| up to 4IB, every corner
+     - at most 5 %
+     - @squarer_law@
+     - extracted squarer
+     - sign-off
+   * - Largest trim step (project)
+     - 27 C, every corner
+     - at most 2.5 mV
+     - @step_max@
+     - extracted core
+     - sign-off
+   * - Squarer error, Iin 1.2IB to 3.2IB (project)
+     - every corner
+     - at most 1 %
+     - @law_err_mid@
+     - extracted squarer
+     - sign-off
+   * - Largest gate voltage of an hv device (project)
+     - settled, every corner
+     - at most 3.3 V
+     - @vgs_max@
+     - extracted core
+     - sign-off
+   * - Settled start-up current into the core (project)
+     - every corner, -40 and 105 C, 3.0 and 3.6 V
+     - at most 1 nA
+     - @startup_leak@
+     - extracted core
+     - sign-off
+   * - Amplifier offset sigma (project)
+     - tt, 27 C, 30 samples
+     - at most 0.18 mV
+     - @amp_offset_sigma@
+     - extracted core
+     - sign-off
+   * - Box TC after trim over mismatch (project)
+     - tt, 3.3 V, 30 samples, mean plus 3 sigma
+     - at most 30 ppm/C
+     - @tc_mismatch@
+     - extracted core
+     - sign-off
+   * - Model's own TC after its trim (project)
+     - every corner
+     - at most 30 ppm/C
+     - @model_tc@
+     - model
+     - sign-off
+   * - Model noise against the transistors', 0.1 to 10 Hz (project)
+     - tt
+     - within 20 %
+     - @noise_model_lf@
+     - model and extracted core
+     - sign-off
+   * - Model noise against the transistors', 10 Hz to 100 kHz (project)
+     - tt
+     - within 20 %
+     - @noise_model_hf@
+     - model and extracted core
+     - sign-off
+   * - Recovery within 1 % after a dip to 1.5 V (project)
+     - 10 us dip, 1 us edges, every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
+     - at most 20 us
+     - @dip_recovery@
+     - extracted core
+     - sign-off
+
+Two figures the specification asks for are not met, and both stand as unmet
+after three recorded sizings (listed in ``signoff/pending``). The TC after
+trim over mismatch is 44.8 ppm/C at 3 sigma: a production part trimmed once at
+27 C can leave 30 ppm/C. The amplifier's offset is the largest part of that
+spread.
+
+Further figures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 30 14 20
+
+   * - Parameter
+     - Conditions
+     - Figure
+     - Source, run
+   * - Output noise, 0.1 to 10 Hz
+     - tt, 27 C, code 32
+     - @noise_lf@
+     - extracted core, noise bench; model @noise_lf_model@
+   * - Output noise, 10 Hz to 100 kHz
+     - tt, 27 C, code 32
+     - @noise_hf@
+     - extracted core, noise bench; model @noise_hf_model@
+   * - Output noise density
+     - tt, 27 C, at 10 Hz, 1 kHz, 100 kHz
+     - @noise_spots@
+     - extracted core, noise bench
+   * - Highest VREF after a dip to 1.5 V
+     - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
+     - @dip_peak@
+     - extracted core, dip bench
+   * - Lowest VREF during the dip
+     - as above
+     - @dip_low@
+     - extracted core, dip bench
+   * - VREF sensitivity to the amplifier's offset
+     - tt, 27 C
+     - @offset_gain@
+     - model
+
+Noise figures of the whole reference and of the model come from the same
+sign-off run (the model bench runs both); ``signoff sim signoff/arnbg.toml
+noise --corner tt`` prints the whole reference's alone. The amplifier gives
+about two thirds of the noise power in both bands, and node b (R1B and the
+mirror's b output) most of the rest below 10 Hz.
+
+Trim
+----
+
+VREF rises with the code by about 2.1 mV a step, from 0.534 V at code 0 to
+0.664 V at code 63 at tt. Production reads VREF at code 32 and at code 0 at
+27 C and 3.3 V, lets ``arnbg.trim`` choose the code, and checks the output at
+that code::
+
+    $ python -m arnbg.trim --code 32 --vref 0.6127 --code 0 --vref 0.5445
+    code = 26
+    trim = 011010
+    residual_mv = 0.00
+
+The code is given in decimal and as trim[5:0], bit 5 first. One reading is
+enough for a first estimate (``python -m arnbg.trim --vref 0.6127 --temp 27``
+gives code 26 with a predicted residual of 0.32 mV), and a reading at another
+temperature is solved at that temperature. The trim bench does exactly this
+at every corner of the sign-off run.
+
+Model
+-----
+
+``python -m arnbg.model --corner ff`` simulates every block alone at the
+corner (the array's VBE against current, the resistor network and the G2 legs
+at every code, the amplifier's offset bench, the mirror's ratios, the
+squarer's transfer and the curvature block), solves the core's equations at
+each temperature, trims itself as production does, and prints the TC it
+predicts and the output noise, with each block's share. It simulates the
+schematic netlists; the sign-off run's model bench uses the extracted cells
+and compares the model with the trimmed transistors at every temperature.
+
+Plots
+-----
+
+.. figure:: plots/vref_trimmed.png
+
+   Trimmed VREF against temperature at the five corners, 3.3 V.
+
+.. figure:: plots/trim_law.png
+
+   VREF against trim code at 27 C and 3.3 V.
+
+.. figure:: plots/psrr.png
+
+   Supply rejection against frequency.
+
+.. figure:: plots/startup.png
+
+   Start-up at the slowest corner of the sign-off run.
+
+.. figure:: plots/noise.png
+
+   Output noise density at tt, 27 C, code 32.
+
+.. figure:: core.png
+
+   The drawn core: the npn13G2 array, the rppd network and the squarer.
+
+Each plot names its run on the figure. ``make plots`` makes all but the last
+(``make picture``).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+   * - arnbg_qarray
+     - 7790 um2
+   * - arnbg_rnet
+     - 24447 um2
+   * - arnbg_squarer
+     - 37011 um2
+
+These are the drawn cells' boxes (signoff run of each cell's own
+configuration). The mirror, amplifier, start-up, curvature block and trim
+switches are not drawn, so the whole block's area is not known.
+
+Not characterised
+-----------------
+
+- The blocks that are not drawn run as schematics with estimated wire loads.
+- Mismatch is sampled at typical alone (30 samples), for the output spread,
+  the start-up, the amplifier's offset and the trimmed TC.
+- Noise is simulated at code 32; the model gives other codes.
+- Line and load regulation are not given as figures; the trimmed output at
+  3.0 and 3.6 V is inside the trimmed-accuracy row.
+- A trimmed bias-current output and a trim at a second temperature are not
+  provided.
