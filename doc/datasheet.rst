@@ -101,158 +101,158 @@ them.
    * - Output after trim, error from 0.600 V
      - 27 C, every corner, 3.0, 3.3 and 3.6 V, trimmed at 3.3 V
      - ±0.5 %
-     - @vref_trimmed@
+     - -0.171 % (slow_cold_crossed, 3.0 V)
      - extracted core
      - sign-off
    * - Box TC after trim
      - -40 to 105 C, every corner, 3.0, 3.3 and 3.6 V, nominal matching
      - at most 30 ppm/C
-     - @tc@
+     - 9.8 ppm/C (slow_cold, 3.0 V)
      - extracted core
      - sign-off
    * - Box TC after trim, typical (stretch)
      - tt
      - at most 15 ppm/C
-     - @tc_typical@
+     - 2.0 ppm/C
      - extracted core
      - sign-off
    * - Output sigma before trim
      - code 32, tt, 30 mismatch samples
      - at most 2 %
-     - @vref_sigma@
+     - 0.96 %
      - extracted core
      - sign-off
    * - PSRR at 10 kHz
      - every corner, -40, 27 and 105 C, 3.0, 3.3 and 3.6 V
      - at least 45 dB
-     - @psrr_10k@
+     - 45.9 dB (slow_cold, 105 C, 3.0 V)
      - extracted core
      - sign-off
    * - PSRR at 10 MHz (stretch)
      - as above
      - at least 30 dB
-     - @psrr_10m@
+     - 55.3 dB (slow_cold, 105 C, 3.0 V)
      - extracted core
      - sign-off
    * - Settling to 1 % after a 10 us supply ramp
      - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - at most 20 us
-     - @startup@
+     - 14.8 us (slow_cold_crossed, -40 C, 3.3 V)
      - extracted core
      - sign-off
    * - Supply current
      - tt
      - at most 75 uA
-     - @supply_current@
+     - 31.3 uA
      - extracted core
      - sign-off
    * - Model against transistors after trim
      - tt, every temperature point from -40 to 105 C, at the transistors'
        code
      - at most 1 mV
-     - @model_agreement@
+     - 0.070 mV (105 C)
      - model and extracted core
      - sign-off
    * - Output at code 32, typical
      - tt
      - 0.588 to 0.612 V
-     - @vref_typical@
+     - 0.6000 V
      - extracted core
      - sign-off
    * - Output at code 32, every corner
      - every corner
      - 0.576 to 0.624 V
-     - @vref_untrimmed@
+     - 0.5947 to 0.6075 V
      - extracted core
      - sign-off
    * - Trim range below and above code 32
      - 27 C, every corner
      - at least 10 %
-     - @trim_range@
+     - 10.95 % below, 10.58 % above (slow_cold)
      - extracted core
      - sign-off
    * - Settling after a 10 us ramp, mismatch
      - tt, -40 and 105 C, 30 samples
      - at most 20 us
-     - @startup_mismatch@
+     - 13.9 us (105 C)
      - extracted core
      - sign-off
    * - Loop phase margin
      - every corner, -40, 27 and 105 C
      - at least 45 deg
-     - @loop_phase_margin@
+     - 49.2 deg (fast_hot, -40 C)
      - extracted core
      - sign-off
    * - Loop gain margin
      - every corner, -40, 27 and 105 C
      - at least 10 dB
-     - @loop_gain_margin@
+     - 10.9 dB (fast_hot, -40 C)
      - extracted core
      - sign-off
    * - Squarer law error, of 2IB
      - \|Iin\| up to 4IB, every corner
      - at most 5 %
-     - @squarer_law@
+     - 0.92 % (fast_hot)
      - extracted squarer
      - sign-off
    * - Largest trim step (project)
      - 27 C, every corner
      - at most 2.5 mV
-     - @step_max@
+     - 2.22 mV (fast_hot_crossed)
      - extracted core
      - sign-off
    * - Squarer error, Iin 1.2IB to 3.2IB (project)
      - every corner
      - at most 1 %
-     - @law_err_mid@
+     - 0.87 % (slow_cold)
      - extracted squarer
      - sign-off
    * - Largest gate voltage of an hv device (project)
      - settled, every corner
      - at most 3.3 V
-     - @vgs_max@
+     - 3.18 V (fast_hot)
      - extracted core
      - sign-off
    * - Settled start-up current into the core (project)
      - every corner, -40 and 105 C, 3.0 and 3.6 V
      - at most 1 nA
-     - @startup_leak@
+     - 0.32 nA (fast_hot_crossed, 105 C, 3.6 V)
      - extracted core
      - sign-off
    * - Amplifier offset sigma (project)
      - tt, 27 C, 30 samples
      - at most 0.18 mV
-     - @amp_offset_sigma@
+     - 0.294 mV, missed
      - extracted core
      - sign-off
    * - Box TC after trim over mismatch (project)
      - tt, 3.3 V, 30 samples, mean plus 3 sigma
      - at most 30 ppm/C
-     - @tc_mismatch@
+     - 44.8 ppm/C, missed
      - extracted core
      - sign-off
    * - Model's own TC after its trim (project)
      - every corner
      - at most 30 ppm/C
-     - @model_tc@
+     - 10.7 ppm/C (slow_cold)
      - model
      - sign-off
    * - Model noise against the transistors', 0.1 to 10 Hz (project)
      - tt
      - within 20 %
-     - @noise_model_lf@
+     - +0.1 %
      - model and extracted core
      - sign-off
    * - Model noise against the transistors', 10 Hz to 100 kHz (project)
      - tt
      - within 20 %
-     - @noise_model_hf@
+     - +3.1 %
      - model and extracted core
      - sign-off
    * - Recovery within 1 % after a dip to 1.5 V (project)
      - 10 us dip, 1 us edges, every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - at most 20 us
-     - @dip_recovery@
+     - 15.2 us (slow_cold_crossed, 105 C, 3.0 V)
      - extracted core
      - sign-off
 
@@ -275,34 +275,36 @@ Further figures
      - Source, run
    * - Output noise, 0.1 to 10 Hz
      - tt, 27 C, code 32
-     - @noise_lf@
-     - extracted core, noise bench; model @noise_lf_model@
+     - 20.3 uV rms
+     - extracted core, sign-off (model bench); the model gives 20.3 uV rms
    * - Output noise, 10 Hz to 100 kHz
      - tt, 27 C, code 32
-     - @noise_hf@
-     - extracted core, noise bench; model @noise_hf_model@
+     - 114.8 uV rms
+     - extracted core, sign-off (model bench); the model gives 118.3 uV rms
    * - Output noise density
      - tt, 27 C, at 10 Hz, 1 kHz, 100 kHz
-     - @noise_spots@
-     - extracted core, noise bench
+     - 2.59 uV/rtHz, 409 nV/rtHz, 290 nV/rtHz
+     - extracted core, ``signoff sim signoff/arnbg.toml noise --corner tt``
    * - Highest VREF after a dip to 1.5 V
      - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
-     - @dip_peak@
-     - extracted core, dip bench
+     - 1.054 V (slow_cold, 105 C, 3.3 V), 0.94 V at tt
+     - extracted core, sign-off (dip bench)
    * - Lowest VREF during the dip
      - as above
-     - @dip_low@
-     - extracted core, dip bench
+     - 0.373 V (slow_cold, 105 C)
+     - extracted core, sign-off (dip bench)
    * - VREF sensitivity to the amplifier's offset
      - tt, 27 C
-     - @offset_gain@
-     - model
+     - -5.46 V/V
+     - model, sign-off (model bench)
 
-Noise figures of the whole reference and of the model come from the same
-sign-off run (the model bench runs both); ``signoff sim signoff/arnbg.toml
-noise --corner tt`` prints the whole reference's alone. The amplifier gives
-about two thirds of the noise power in both bands, and node b (R1B and the
-mirror's b output) most of the rest below 10 Hz.
+The noise of the whole reference and the model's come from the same sign-off
+run, where the model bench runs both. ``signoff sim signoff/arnbg.toml noise
+--corner tt`` runs the whole reference's alone and lists each block's share.
+In that run the amplifier gives 48 % of the noise power from 0.1 to 10 Hz and
+61 % from 10 Hz to 100 kHz, mostly from its input pair. The mirror gives
+another 48 % of the low band, from its b outputs, and the rppd network 14 % of
+the high band, from the G2 legs.
 
 Trim
 ----

@@ -153,17 +153,26 @@ with both passive sets, -40 and 105 C, 3.0 and 3.6 V, outside CI, into `build/cr
 "Crossings" in doc/ keeps what moved. `python3 tools/op_box.py` prints every MOS device's
 least saturation margin and largest gate voltage over the same box.
 
-`python -m arnbg.model` belongs to the model, which is not built yet (see `signoff/pending`).
+`python -m arnbg.model --corner ff` (with `--res`, `--cap`, `--hbt`, `--vdd` and `--temp` as
+needed) simulates each block alone at that corner: the array's VBE against current, the
+resistor network and the G2 legs at every code, the amplifier's offset bench over temperature,
+the mirror's ratios, the squarer's transfer and the curvature block. It solves the core's
+equations at each temperature from those tables, trims itself as production does, and prints
+the parameters it used, VREF against temperature, the box TC, and the output noise from 0.1 to
+10 Hz and from 10 Hz to 100 kHz with each source's share, from `.noise` of every block. It uses
+the schematic netlists and takes about 30 s. The model bench (`benches/model.py`) does the same
+on the sign-off run's netlists, trims the transistors beside it, and compares the two at the
+transistors' code.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | design/ | one subcircuit a file |
-| benches/ | ngspice decks for vref, loop, psrr, startup, squarer, amp_offset, qarray and rnet, and the trim bench script |
+| benches/ | ngspice decks for vref, loop, psrr, startup, squarer, amp_offset, noise, dip, qarray and rnet, and the trim and model bench scripts |
 | signoff/ | `arnbg.toml`, the locked limits `arnbg.limits.toml`, the drawn cells' own configurations, and `pending` |
 | layout/ | `core.py`, the klayout.db script that draws the three core cells, and `picture.py` |
-| arnbg/ | trim module, leg table, the measurements that the benches use, and `rules.py` (LU.b and wide-line spacing on a GDS) |
+| arnbg/ | trim module, leg table, the model (`model.py`) and its block simulations (`blocks.py`), the measurements that the benches use (noise, dip, start-up, gate voltage), and `rules.py` (LU.b and wide-line spacing on a GDS) |
 | tools/ | `sim.py` behind `make sim` and `make sweep-tc`, `leg_table.py`, `op_box.py`, `mismatch_groups.py`, `crossings.toml` |
 | tests/ | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| doc/ | `design_review.rst`, `failures.rst`, `mismatch.rst`, `crossings.rst`, `core.png`, and `attempts/` with the records of the three sizings behind the tc_mismatch row |
+| doc/ | `datasheet.rst` with its plots in `plots/`, `design_review.rst`, `failures.rst`, `mismatch.rst`, `crossings.rst`, `core.png`, and `attempts/` with the records of the three sizings behind the tc_mismatch and amp_offset_sigma rows |
