@@ -303,8 +303,8 @@ run, where the model bench runs both. ``signoff sim signoff/arnbg.toml noise
 --corner tt`` runs the whole reference's alone and lists each block's share.
 In that run the amplifier gives 48 % of the noise power from 0.1 to 10 Hz and
 61 % from 10 Hz to 100 kHz, mostly from its input pair. The mirror gives
-another 48 % of the low band, from its b outputs, and the rppd network 14 % of
-the high band, from the G2 legs.
+another 48 % of the low band, most of it from its b outputs, and the rppd
+network 14 % of the high band.
 
 Trim
 ----

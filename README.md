@@ -57,7 +57,11 @@ and supply rejection and start-up at -40, 27 and 105 C.
 | Largest gate voltage on an hv device (project row) | at most 3.3 V | 3.18 V | fast_hot | extracted core cells |
 | Box TC after trim, 30 samples, 3 sigma (project row) | at most 30 ppm/C | 44.8 ppm/C, missed | tt, 3.3 V | extracted core cells |
 | Amplifier offset sigma, 30 samples (project row) | at most 0.18 mV | 0.29 mV, missed | tt, 27 C | schematic (amplifier, mirror) with extracted array and network |
-| Model against transistors | at most 1 mV | not built | | |
+| Model against transistors, after trim | at most 1 mV | 0.070 mV | tt, 105 C | model on the extracted core cells' block runs, against the extracted core cells |
+| Model's own box TC after its trim (project row) | at most 30 ppm/C | 10.7 ppm/C | slow_cold | model |
+| Model noise against the whole reference's, 0.1 to 10 Hz (project row) | within 20 % | +0.1 % (20.3 against 20.3 uV rms) | tt | model, extracted core cells |
+| Same, 10 Hz to 100 kHz (project row) | within 20 % | +3.1 % (118.3 against 114.8 uV rms) | tt | model, extracted core cells |
+| Back within 1 % after a 10 us dip of the supply to 1.5 V (project row) | at most 20 us | 15.2 us | slow_cold_crossed, 105 C, 3.0 V | extracted core cells |
 
 Each drawn cell also passes its own configuration (`signoff/arnbg_qarray.toml` and so on:
 kit DRC, LVS, extraction and one row on the extracted cell), each with SIGNOFF PASS:
@@ -69,8 +73,12 @@ kit DRC, LVS, extraction and one row on the extracted cell), each with SIGNOFF P
 | arnbg_rnet | R1B over R1A and R3 over R1A against their drawn values | at most 0.1 % | 0.0095 % | 24447 um2 |
 | arnbg_squarer | squarer error, Iin 1.2IB to 3.2IB | at most 1 % | 0.87 % | 37011 um2 |
 
-Rows not met or not built are listed in `signoff/pending`, which CI prints. The three sizings
-tried against the TC over mismatch are in "Design failures", section "Trimmed TC over mismatch,
+The dip lifts VREF to 1.054 V at worst (slow_cold, 105 C, 3.3 V) before it recovers, and the
+output noise is 20.3 uV rms from 0.1 to 10 Hz and 114.8 uV rms from 10 Hz to 100 kHz at tt
+(both from the same run). `doc/datasheet.rst` has every row with its conditions, and the plots.
+
+Rows not met are listed in `signoff/pending`, which CI prints. The three sizings
+tried against the TC over mismatch and the amplifier's offset are in "Design failures", section "Trimmed TC over mismatch,
 and what the sizing for it broke"; each matched group's share of the output spread is in
 "Mismatch and the trimmed TC".
 
