@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arnbg import ngspice
+from arnbg import deck, ngspice
 from arnbg.measure import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -185,17 +185,9 @@ def rnet_tables(folder):
 
 # G2 network with its trim switches, every code
 
-def pin_lines(vdd):
-    return "\n".join(f"vpin{bit} pin{bit} 0 dc 0\nrpin{bit} pin{bit} trim{bit} 1k" for bit in range(6))
-
-
-def set_code(code, high):
-    return "\n".join(f"alter vpin{bit} dc = {high if code >> bit & 1 else 0:g}" for bit in range(6))
-
-
 def g2_deck(vdd):
     circuit = f"""vdd vdd 0 {vdd:g}
-{pin_lines(vdd)}
+{deck.pin_sources()}
 
 * b held {G2_DROP_V * 1e3:g} mV above b2; vmb2 reads what the network passes into b2
 vsw b2x 0 0.6
@@ -208,7 +200,7 @@ xr a b b2 s0 s1 s2 l3 l4 l5 vref 0 arnbg_rnet
 xsw vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5 arnbg_trimsw"""
     lines = []
     for code in range(CODE_COUNT):
-        lines.append(swept([set_code(code, vdd)], ("vsw", *G2_V),
+        lines.append(swept([deck.set_code(code, vdd)], ("vsw", *G2_V),
                            (f"g2_{code}_sweep.txt", f"g2_{code}_trim.txt"), ["i(vmb2)"]))
     return Deck("g2", circuit, "\n".join(lines))
 

@@ -1,21 +1,10 @@
-"""The arnbg reference composed from its blocks' simulations at one corner.
-
-The core is solved as the circuit has it: the mirror puts I into node a and m_b I into node
-b, the amplifier holds VA - VB at its offset, R1A, Q1 and Q3's bases share I, and R1B and G2
-share m_b I, the part through G2 feeding Q2. The output is
-
-    VREF = R3 (m_v I + k Isq),   Isq = 2IB + Iin^2/(8IB) + e 2IB - I2B,
-
-with IB = 3/4 of the mirror's ib copy, Iin Q3's collector current, e the squarer's measured
-error and I2B the 2IB sink's share of the mirror's i2b copy. Every term is a table from a
-block simulation at the same corner (arnbg.blocks), read at the table's own temperatures.
-"""
+"""The arnbg reference composed from its blocks' simulations at one corner."""
 
 import argparse
 import math
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -108,6 +97,16 @@ class Point:
     isq: float
     ik: float
 
+
+# The core is solved as the circuit has it: the mirror puts I into node a and m_b I into
+# node b, the amplifier holds VA - VB at its offset, R1A, Q1 and Q3's bases share I, and
+# R1B and G2 share m_b I, the part through G2 feeding Q2. The output is
+#
+#     VREF = R3 (m_v I + k Isq),   Isq = 2IB + Iin^2/(8IB) + e 2IB - I2B,
+#
+# with IB = 3/4 of the mirror's ib copy, Iin Q3's collector current, e the squarer's
+# measured error and I2B the 2IB sink's share of the mirror's i2b copy. Every term is a
+# table from a block simulation at the same corner, read at the table's own temperatures.
 
 class Model:
     def __init__(self, tables, curvature=True):
@@ -332,7 +331,6 @@ def noise(model, runner, code, temp=blocks.TRIM_TEMP):
     ]
     files = {}
     for block in decks:
-        runner.log.append(f"noise_{block.name}")
         files[block.name] = blocks.run_noise(runner.folder, block, runner.header, runner.init, temp)
 
     gains = sensitivities(model, code, temp)
@@ -365,10 +363,8 @@ class Runner:
     header: str
     vdd: float
     init: bool = True
-    log: list = field(default_factory=list)
 
     def run(self, block):
-        self.log.append(block.name)
         blocks.run(self.folder, block, self.header, self.init)
 
 
@@ -451,11 +447,12 @@ def parameters(model, code):
     r1b = resistance(t.r1b, 0.6)
     r3 = resistance(t.r3, 0.6)
     point = model.solve(blocks.TRIM_TEMP, code)
+    near = int(np.argmin(np.abs(t.g2_volts - point.vb2)))
     rows = [
         ("R1A at 27 C", f"{r1a[j27] / 1e3:.2f} kohm", "TC1 {:.0f} ppm/C, TC2 {:.2f} ppm/C2".format(*tc(r1a))),
         ("R1B / R1A", f"{r1b[j27] / r1a[j27]:.5f}", ""),
         ("R3 / R1A", f"{r3[j27] / r1a[j27]:.5f}", ""),
-        (f"G2 at code {code}", f"{t.g2[code, j27, 6] * 1e6:.3f} uS", f"at VB2 {t.g2_volts[6]:.2f} V"),
+        (f"G2 at code {code}", f"{t.g2[code, j27, near] * 1e6:.3f} uS", f"at VB2 {t.g2_volts[near]:.2f} V"),
         ("amplifier offset VA - VB", f"{t.offset[j27] * 1e3:+.3f} mV",
          f"{t.offset[cold] * 1e3:+.3f} mV at -40 C, {t.offset[hot] * 1e3:+.3f} mV at 105 C"),
         ("mirror b / a", f"{model.mirror('b', j27):.5f}", ""),
