@@ -4,6 +4,10 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 3.3
 TRIM ?= 32
+RES ?= typ
+CAP ?= typ
+HBT ?= typ
+NETLIST ?= schematic
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
@@ -15,7 +19,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim sweep-tc test pytest signoff crossings gds layout picture clean
+.PHONY: all setup sim sweep-tc plots test pytest signoff crossings gds layout picture clean
 
 all: sim
 
@@ -31,8 +35,15 @@ $(VENV)/.installed: pyproject.toml
 sim: setup
 	$(PYTHON) tools/sim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --trim $(TRIM)
 
+# Every trim code from -40 to 105 C in one run, into build/sweep-tc/
 sweep-tc: setup
-	$(PYTHON) tools/sim.py --corner $(CORNER) --vdd $(VDD) --trim $(TRIM) --sweep-tc
+	$(PYTHON) tools/sim.py --corner $(CORNER) --vdd $(VDD) --res $(RES) --cap $(CAP) --hbt $(HBT) \
+		--netlist $(NETLIST) --sweep-tc
+
+# Datasheet plots into doc/plots/, their runs and data in build/plots/. The noise plot
+# needs NOISE=FILE, the noise bench's noise_density.csv; PLOTS="psrr startup" makes some alone.
+plots: setup
+	$(PYTHON) tools/plots.py $(if $(NOISE),--noise $(NOISE)) $(PLOTS)
 
 test: pytest layout signoff
 

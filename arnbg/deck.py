@@ -27,9 +27,24 @@ def corner_libs(process, res, cap, hbt, mismatch=False):
     ])
 
 
-def cells():
-    """Every schematic cell of the reference, top level last."""
-    return "\n".join((ROOT / "design" / f"{cell}.spice").read_text() for cell in CELLS)
+def cells(extracted=()):
+    """Every cell of the reference, top level last.
+
+    The cells named in extracted come from build/extracted/CELL.spice, which make layout
+    writes, and the others from their schematics in design/.
+    """
+    unknown = sorted(set(extracted) - set(CELLS))
+    if unknown:
+        raise ValueError(f"no cell {', '.join(unknown)} in the reference")
+    texts = []
+    for cell in CELLS:
+        path = ROOT / "design" / f"{cell}.spice"
+        if cell in extracted:
+            path = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not path.is_file():
+                raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing, run make layout")
+        texts.append(path.read_text())
+    return "\n".join(texts)
 
 
 def code_pins(code):

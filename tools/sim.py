@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Run the whole arnbg reference at one corner: settled VREF and supply current, or a TC sweep."""
+"""Run the whole arnbg reference at one corner: settled VREF and supply current, or every code over temperature."""
 
 import argparse
+import csv
+import io
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,8 +16,22 @@ from arnbg.measure import box_tc_ppm  # noqa: E402
 
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 PASSIVES = ["typ", "bcs", "wcs"]
+NETLISTS = ["schematic", "extracted"]
 VDD_RANGE = (2.5, 3.6)
 TEMP_RANGE = (-55.0, 125.0)
+
+TRIM_TEMP = 27.0
+SWEEP_TEMPS = (-40, 105, 5)
+CSV_HEADER = ["code", "temp_c", "vref_v"]
+CONFIG = ROOT / "signoff" / "arnbg.toml"
+OPTIONS = "reltol=1e-4 method=gear"
+
+# The extracted ring of shorted dummy npn13G2 stopped cold sweeps without a shunt on every
+# node, so the extracted runs take the same rshunt as signoff/arnbg.toml's [spice].
+EXTRACTED_OPTIONS = f"{OPTIONS} rshunt=1e12"
+
+FIGURE_SIZE_IN = (6.4, 4.0)
+FIGURE_DPI = 100
 
 
 class SimError(Exception):
@@ -31,28 +48,61 @@ def number(text, name, low, high):
     return value
 
 
-def header(args):
+# Netlists
+
+def drawn_cells(config=CONFIG):
+    """The cells with a layout in the sign-off configuration, whose extracted netlists are simulated."""
+    try:
+        with open(config, "rb") as handle:
+            entries = tomllib.load(handle).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimError(f"cannot read the drawn cells from {config}: {error}") from None
+    cells = [entry.get("name") for entry in entries if entry.get("layout")]
+    if not cells or not all(cells):
+        raise SimError(f"{config} names no drawn cell with a layout")
+    return cells
+
+
+def cells(netlist):
+    if netlist not in NETLISTS:
+        raise SimError(f"netlist {netlist!r} is neither schematic nor extracted")
+    try:
+        return reference.cells(drawn_cells() if netlist == "extracted" else ())
+    except (FileNotFoundError, ValueError) as error:
+        raise SimError(str(error)) from None
+
+
+def options(netlist):
+    return EXTRACTED_OPTIONS if netlist == "extracted" else OPTIONS
+
+
+def header(process, res, cap, hbt, temp, netlist):
+    """The corner sections, options, temperature and every cell of the reference."""
     return "\n".join([
-        reference.corner_libs(args.corner, args.res, args.cap, args.hbt),
-        ".option reltol=1e-4 method=gear",
-        f".temp {args.temp}",
+        reference.corner_libs(process, res, cap, hbt),
+        f".option {options(netlist)}",
+        f".temp {temp:g}",
+        cells(netlist),
     ])
 
 
-def deck(args, analysis):
-    return f"""arnbg at {args.corner}, {args.temp:g} C, {args.vdd:g} V, code {args.trim}
-{header(args)}
-{reference.cells()}
+def netlist_label(netlist):
+    return "extracted core cells" if netlist == "extracted" else "schematic"
 
-{reference.harness(f"dc {args.vdd} pwl(0 0 10u {args.vdd})", reference.code_pins(args.trim))}
 
-.control
-set num_threads=1
-{analysis}
-.endc
-.end
-"""
+def run_name(args):
+    return f"{args.corner}_res-{args.res}_cap-{args.cap}_hbt-{args.hbt}_{args.vdd:g}V_{args.netlist}"
 
+
+def run_deck(folder, name, text):
+    try:
+        output = ngspice.run(folder, name, text)
+    except ngspice.NgspiceError as error:
+        raise SimError(str(error)) from None
+    return output, Path(folder) / f"{name}.log"
+
+
+# Settled operating point at one code
 
 SETTLED = """tran 20n 120u 115u
 meas tran vref_avg avg v(vref) from=115u to=120u
@@ -64,13 +114,19 @@ let idd_ua = -idd_avg * 1e6
 echo result $&vref_avg $&vref_pp $&idd_ua $&dvbe_avg"""
 
 
-def run(args, name, analysis):
-    folder = ROOT / "build" / "sim" / f"{args.corner}_{args.temp:g}C_{args.vdd:g}V_code{args.trim}"
-    try:
-        text = ngspice.run(folder, name, deck(args, analysis))
-    except ngspice.NgspiceError as error:
-        raise SimError(str(error)) from None
-    return text, folder / f"{name}.log"
+def settled_deck(args):
+    supply = f"dc {args.vdd} pwl(0 0 10u {args.vdd})"
+    return f"""arnbg at {args.corner}, {args.temp:g} C, {args.vdd:g} V, code {args.trim}
+{header(args.corner, args.res, args.cap, args.hbt, args.temp, args.netlist)}
+
+{reference.harness(supply, reference.code_pins(args.trim))}
+
+.control
+set num_threads=1
+{SETTLED}
+.endc
+.end
+"""
 
 
 def line_values(text, key, log):
@@ -84,7 +140,8 @@ def line_values(text, key, log):
 
 
 def settled(args):
-    text, log = run(args, "settled", SETTLED)
+    folder = ROOT / "build" / "sim" / f"{run_name(args)}_{args.temp:g}C_code{args.trim}"
+    text, log = run_deck(folder, "settled", settled_deck(args))
     values = line_values(text, "result", log)
     if len(values) != 4:
         raise SimError(f"{log}: expected four values on the result line")
@@ -97,27 +154,198 @@ def settled(args):
     print(f"IDD = {idd:.2f} uA")
 
 
-def sweep_tc(args):
-    text, log = run(args, "sweep_tc", sweep.commands(args.trim, -40, 105, 5))
+# Every code over temperature
+
+# A nodeset on a and b alone let a sweep leave the working solution in the trim bench,
+# so vg and o1 start near their working values too.
+def nodeset(vdd):
+    return f"{reference.NODESET} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
+
+
+def set_code(code, high):
+    return "\n".join(f"alter vpin{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(6))
+
+
+def temp_legs():
+    """The grid below 27 C, falling, and the grid above it, rising."""
+    start, stop, step = SWEEP_TEMPS
+    grid = [float(temp) for temp in range(start, stop + 1, step)]
+    return [temp for temp in grid[::-1] if temp < TRIM_TEMP], [temp for temp in grid if temp > TRIM_TEMP]
+
+
+def sweep_temps():
+    below, above = temp_legs()
+    return [TRIM_TEMP] + below + above
+
+
+def code_sweeps(code):
+    # One sweep from -40 to 105 C lost the core at 0 C at code 8 (tt, schematic), and the next
+    # code's operating point started from that wrong state. Each sweep therefore leaves
+    # from the working point at 27 C, down to -40 C and up to 105 C.
+    step = SWEEP_TEMPS[2]
+    below, above = temp_legs()
+    return "\n".join([
+        sweep.commands(code, f"{TRIM_TEMP:g}", f"{TRIM_TEMP:g}", 1),
+        sweep.commands(code, f"{below[0]:g}", f"{below[-1]:g}", -step),
+        sweep.commands(code, f"{above[0]:g}", f"{above[-1]:g}", step),
+    ])
+
+
+def sweep_deck(process, res, cap, hbt, vdd, netlist):
+    """One run: for every code, a point at 27 C and the sweeps from there to -40 and 105 C."""
+    pins = "\n".join(f"vpin{bit} pin{bit} 0 dc 0\nrpin{bit} pin{bit} trim{bit} 1k" for bit in range(6))
+    body = []
+    for code in range(trim.CODE_COUNT):
+        body += [set_code(code, vdd), code_sweeps(code)]
+    return f"""arnbg, every trim code over temperature, {process}, {vdd:g} V, {netlist}
+{header(process, res, cap, hbt, TRIM_TEMP, netlist)}
+
+{reference.harness(f"dc {vdd}", pins, nodeset(vdd))}
+
+.control
+set num_threads=1
+set numdgt=10
+save vref xdut.b xdut.b2
+{chr(10).join(body)}
+.endc
+.end
+"""
+
+
+def sweep_points(text, log):
+    """(code, temp_c, vref_v) of every code at every temperature, from a run's echo lines."""
     try:
         points = sweep.read(text)
     except ValueError as error:
         raise SimError(f"{log}: {error}") from None
-    if len(points) != 30:
-        raise SimError(f"{log}: expected 30 temperature points, got {len(points)}")
+
     stuck = sweep.stuck(points)
     if stuck:
-        raise SimError(f"core not running at {', '.join(f'{temp:g}' for _, temp, _ in stuck)} C")
+        shown = ", ".join(f"code {code} at {temp:g} C" for code, temp, _ in stuck[:5])
+        more = f" and {len(stuck) - 5} more points" if len(stuck) > 5 else ""
+        raise SimError(f"{log}: core not running ({shown}{more})")
 
-    temps = [temp for _, temp, _, _ in points]
-    vrefs = [vref for _, _, vref, _ in points]
-    print("temp_c  vref_v")
-    for temp, vref in zip(temps, vrefs):
-        print(f"{temp:6.1f}  {vref:.6f}")
-    print(f"box TC = {box_tc_ppm(temps, vrefs):.2f} ppm/C")
-    table = log.with_suffix(".csv")
-    table.write_text("temp_c,vref_v\n" + "".join(f"{t:g},{v:.6f}\n" for t, v in zip(temps, vrefs)))
-    print(f"table in {table}")
+    # ngspice steps the sweep by adding, so its temperatures are compared to the millikelvin
+    points = [(code, round(temp, 3), vref, running) for code, temp, vref, running in points]
+    temps = sweep_temps()
+    expected = [(code, temp) for code in range(trim.CODE_COUNT) for temp in temps]
+    found = [(code, temp) for code, temp, _, _ in points]
+    if found != expected:
+        raise SimError(f"{log}: expected codes 0 to {trim.CODE_COUNT - 1} at {len(temps)} temperatures "
+                       f"each, got {len(points)} points that do not match")
+    return sorted((code, temp, vref) for code, temp, vref, _ in points)
+
+
+def write_csv(path, points):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(CSV_HEADER)
+        for code, temp, vref in sorted(points):
+            writer.writerow([code, f"{temp:g}", f"{vref:.7f}"])
+
+
+def by_code(points, source="sweep"):
+    """{code: (temps, vrefs)} sorted by temperature, checking that every code has the same temperatures."""
+    table = {}
+    for code, temp, vref in points:
+        table.setdefault(code, {})
+        if temp in table[code]:
+            raise SimError(f"{source}: code {code} has {temp:g} C twice")
+        table[code][temp] = vref
+    missing = sorted(set(range(trim.CODE_COUNT)) - set(table))
+    if missing:
+        raise SimError(f"{source}: codes missing: {missing}")
+    temps = sorted(table[0])
+    if TRIM_TEMP not in temps or len(temps) < 3:
+        raise SimError(f"{source}: needs {TRIM_TEMP:g} C and at least three temperatures a code")
+    for code, readings in table.items():
+        if sorted(readings) != temps:
+            raise SimError(f"{source}: code {code} is not at the temperatures of code 0")
+    return {code: (temps, [table[code][temp] for temp in temps]) for code, _ in sorted(table.items())}
+
+
+def summary(points):
+    """{code: (VREF at 27 C, box TC in ppm/C)}."""
+    return {code: (vrefs[temps.index(TRIM_TEMP)], box_tc_ppm(temps, vrefs))
+            for code, (temps, vrefs) in by_code(points).items()}
+
+
+def production_code(points):
+    """The code that the production trim takes from the 27 C readings, and its (VREF, box TC)."""
+    table = summary(points)
+    try:
+        result, _ = trim.production_trim(lambda code: table[code][0], TRIM_TEMP)
+    except ValueError as error:
+        raise SimError(f"production trim: {error}") from None
+    return result.code, table[result.code]
+
+
+# Figures
+
+def new_figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=FIGURE_SIZE_IN, dpi=FIGURE_DPI)
+    axes.grid(True, which="major", color="0.85", linewidth=0.6)
+    return figure, axes
+
+
+def save_figure(figure, path, run):
+    """Write the figure with the line naming its run at the bottom."""
+    from matplotlib import pyplot
+    from PIL import Image
+
+    figure.text(0.01, 0.01, run, fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.035, 1, 1))
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=FIGURE_DPI)
+    pyplot.close(figure)
+
+    # A palette of 256 colours keeps the antialiased lines and a third of the size
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(path, optimize=True)
+
+
+def draw_sweep(points, path, run):
+    import matplotlib
+
+    table = by_code(points)
+    tcs = summary(points)
+    figure, axes = new_figure()
+    colours = matplotlib.colormaps["viridis"]
+    for code, (temps, vrefs) in table.items():
+        axes.plot(temps, vrefs, color=colours(code / (trim.CODE_COUNT - 1)), linewidth=0.7)
+    low = min(tc for _, tc in tcs.values())
+    high = max(tc for _, tc in tcs.values())
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (V)")
+    axes.set_title(f"VREF of every trim code 0 to 63, box TC {low:.1f} to {high:.1f} ppm/C", fontsize=10)
+    mappable = matplotlib.cm.ScalarMappable(cmap=colours, norm=matplotlib.colors.Normalize(0, trim.CODE_COUNT - 1))
+    figure.colorbar(mappable, ax=axes, label="trim code", pad=0.02)
+    save_figure(figure, path, run)
+
+
+def sweep_tc(args):
+    folder = ROOT / "build" / "sweep-tc" / run_name(args)
+    text = sweep_deck(args.corner, args.res, args.cap, args.hbt, args.vdd, args.netlist)
+    output, log = run_deck(folder, "sweep_tc", text)
+    points = sweep_points(output, log)
+
+    table = folder / "sweep_tc.csv"
+    write_csv(table, points)
+    picture = folder / "sweep_tc.png"
+    draw_sweep(points, picture, f"make sweep-tc, {netlist_label(args.netlist)}, {args.corner} "
+               f"(res {args.res}, cap {args.cap}, hbt {args.hbt}), {args.vdd:g} V")
+
+    print("code  vref_27c_v  box_tc_ppm")
+    for code, (vref, tc) in summary(points).items():
+        print(f"{code:4d}  {vref:10.6f}  {tc:10.2f}")
+    code, (vref, tc) = production_code(points)
+    print(f"production trim from codes 32 and 0: code {code}, VREF {vref:.6f} V at 27 C, box TC {tc:.2f} ppm/C")
+    print(f"table in {table.relative_to(ROOT)}")
+    print(f"plot in {picture.relative_to(ROOT)}")
 
 
 def main(argv=None):
@@ -125,27 +353,33 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=PROCESSES, help="MOS process corner")
     parser.add_argument("--temp", default="27", help="temperature in C")
     parser.add_argument("--vdd", default="3.3", help="supply in V")
-    parser.add_argument("--trim", default="32", help="trim code, 0 to 63")
+    parser.add_argument("--trim", help="trim code, 0 to 63 (default 32); the TC sweep runs every code")
     parser.add_argument("--res", default="typ", choices=PASSIVES, help="rppd and rhigh corner")
     parser.add_argument("--cap", default="typ", choices=PASSIVES, help="capacitor corner")
     parser.add_argument("--hbt", default="typ", choices=PASSIVES, help="npn13G2 corner")
-    parser.add_argument("--sweep-tc", action="store_true", help="sweep -40 to 105 C instead")
+    parser.add_argument("--netlist", default="schematic", choices=NETLISTS,
+                        help="drawn cells from their schematics or from build/extracted")
+    parser.add_argument("--sweep-tc", action="store_true", help="every code from -40 to 105 C instead")
     args = parser.parse_args(argv)
 
     try:
         ngspice.kit_folder()
         args.temp = number(args.temp, "temperature", *TEMP_RANGE)
         args.vdd = number(args.vdd, "supply", *VDD_RANGE)
-        try:
-            args.trim = trim.check_code(int(args.trim))
-        except ValueError:
-            raise SimError(f"trim code {args.trim!r} is not an integer from 0 to 63") from None
-
-        print(f"arnbg at {args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), "
-              f"{args.vdd:g} V, code {args.trim} (trim[5:0] = {trim.trim_bits(args.trim)})")
         if args.sweep_tc:
+            if args.trim is not None:
+                raise SimError("--sweep-tc runs every trim code, leave out --trim")
+            print(f"arnbg at {args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), "
+                  f"{args.vdd:g} V, {netlist_label(args.netlist)}, codes 0 to 63")
             sweep_tc(args)
         else:
+            try:
+                args.trim = trim.check_code(int(args.trim or trim.NOMINAL_CODE))
+            except ValueError:
+                raise SimError(f"trim code {args.trim!r} is not an integer from 0 to 63") from None
+            print(f"arnbg at {args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), "
+                  f"{args.vdd:g} V, {netlist_label(args.netlist)}, "
+                  f"code {args.trim} (trim[5:0] = {trim.trim_bits(args.trim)})")
             print(f"temperature {args.temp:g} C")
             settled(args)
     except (SimError, ngspice.NgspiceError) as error:
