@@ -41,9 +41,16 @@ sweep-tc: setup
 		--netlist $(NETLIST) --sweep-tc
 
 # Datasheet plots into doc/plots/, their runs and data in build/plots/. The noise plot
-# needs NOISE=FILE, the noise bench's noise_density.csv; PLOTS="psrr startup" makes some alone.
+# reads the noise bench's table, from its own run at tt unless NOISE=FILE names another;
+# PLOTS="psrr startup" makes some alone.
+NOISE_RUN := build/plots/noise
+NOISE ?= $(NOISE_RUN)/spec/noise/tt/noise_density.csv
+
 plots: setup
-	$(PYTHON) tools/plots.py $(if $(NOISE),--noise $(NOISE)) $(PLOTS)
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@if [ "$(NOISE)" = "$(NOISE_RUN)/spec/noise/tt/noise_density.csv" ]; then \
+		signoff sim signoff/arnbg.toml noise --corner tt --out $(NOISE_RUN); fi
+	$(PYTHON) tools/plots.py --noise $(NOISE) $(PLOTS)
 
 test: pytest layout signoff
 

@@ -136,7 +136,10 @@ else failed.
 ```
 make sim CORNER=ss TEMP=-40            # settled VREF and supply current (VDD=3.3 TRIM=32 by default)
 make sim CORNER=ff TEMP=105 VDD=3.6 TRIM=40
-make sweep-tc CORNER=tt TRIM=32        # VREF from -40 to 105 C and its box TC
+make sweep-tc CORNER=tt               # every code from -40 to 105 C, table and PNG in build/sweep-tc/
+make sweep-tc CORNER=ss RES=bcs HBT=wcs VDD=3.0 NETLIST=extracted
+python -m arnbg.model --corner ff      # the model's TC and noise from block simulations
+make plots                             # the datasheet's plots into doc/plots/
 python -m arnbg.trim --vref 0.6127 --temp 27
 python -m arnbg.trim --code 32 --vref 0.6127 --code 0 --vref 0.5445
 ```
