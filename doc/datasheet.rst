@@ -293,6 +293,14 @@ Further figures
      - as above
      - 0.373 V (slow_cold, 105 C)
      - extracted core, sign-off (dip bench)
+   * - Lowest PSRR, 1 Hz to 100 MHz
+     - tt, 27 C, 3.3 V; slow_cold, 105 C, 3.0 V
+     - 36.8 dB at 355 kHz; 37.2 dB at 316 kHz
+     - extracted core, ``make plots``
+   * - Highest VREF during start-up
+     - slow_cold_crossed, -40 C, 3.3 V, 10 us ramp
+     - about 1.13 V
+     - extracted core, ``make plots``
    * - VREF sensitivity to the amplifier's offset
      - tt, 27 C
      - -5.46 V/V

@@ -424,24 +424,22 @@ Supply rejection near 300 kHz
 
 ``make plots`` shows PSRR falling to 36.8 dB at 355 kHz at tt and 37.2 dB at
 316 kHz at slow_cold, 105 C, 3.0 V, between the 10 kHz and 10 MHz points that
-the rows hold (65.6 and 56.4 dB at tt). This is where the loop's gain runs out
-and the vg capacitor does not yet hold vg to vdd. Not mended: no row holds that
-band, and the datasheet's plot shows it.
+the rows hold (65.6 and 56.4 dB at tt). Its cause was not run down. Not
+mended: no row holds that band, and the datasheet's plot shows it.
 
 Start-up overshoot
 ------------------
 
 At slow_cold_crossed, -40 C, 3.3 V the output reaches about 1.13 V 2 us after
-the supply ramp ends, before it settles 14.8 us after the ramp. The start-up
-injects into o1 until its release, and the core overshoots before the
-amplifier takes over. Not mended: the settling row is met, and the datasheet
-states the overshoot.
+the supply ramp ends, before it settles 14.8 us after the ramp. Its cause was
+not run down. Not mended: the settling row is met, and the datasheet states
+the overshoot.
 
 Sweep readings to 1 uV
 ----------------------
 
-The sweeps print VREF with ngspice's ``echo $&``, which gives six significant
-digits whatever ``numdgt`` says, so every reading of the trim bench, the model
+The sweeps print VREF with ngspice's ``echo $&``, which was seen to give six
+significant digits whatever ``numdgt`` says, so every reading of the trim bench, the model
 bench and ``make sweep-tc`` is rounded to 1 uV. Against a box of about 170 uV
 (2 ppm/C at tt) that is about 1 %. Not mended; the figures are stated as
 read.
