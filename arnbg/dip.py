@@ -1,12 +1,10 @@
 """Peak, dip low and recovery time of the supply-dip bench, from its wrdata file."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from arnbg.measure import read_wrdata, settle_time
+from arnbg.measure import read_wrdata, run_folder, settle_time
 from arnbg.sweep import RUNNING_MIN_V
 
 # supply waveform of benches/dip.sp
@@ -92,8 +90,10 @@ def figures(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(sys.argv[1:] if argv is None else argv)
+    if folder is None:
+        print("arnbg.dip: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
     try:
         values = figures(folder / "dip.txt")
     except (OSError, ValueError) as error:

@@ -1,10 +1,8 @@
 """Settling time of the startup bench, from its wrdata file."""
 
-import os
 import sys
-from pathlib import Path
 
-from arnbg.measure import read_wrdata, settle_time
+from arnbg.measure import read_wrdata, run_folder, settle_time
 from arnbg.sweep import RUNNING_MIN_V
 
 RAMP_END_S = 10e-6
@@ -23,8 +21,10 @@ def settle_us(path):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(sys.argv[1:] if argv is None else argv)
+    if folder is None:
+        print("arnbg.startup: give a run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
     try:
         value = settle_us(folder / "startup.txt")
     except (OSError, ValueError) as error:
