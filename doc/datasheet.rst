@@ -15,9 +15,9 @@ switches conductance in the PTAT leg, so that one reading at 27 C corrects both
 the output and its slope. A start-up circuit pulls the core up and lets go once
 a mirror copy passes half its target.
 
-The output is the top of R3 (about 150 kohm at 27 C) fed by a mirror current
-of about 4 uA, so it must see a high-impedance input such as a buffer or a
-comparator gate, and no DC load.
+The output is the top of R3 (150.7 kohm at 27 C and tt, model bench) fed by
+a current of 3.98 uA, so it must see a high-impedance input such as a buffer
+or a comparator gate, and no DC load.
 
 Pins
 ----
@@ -256,11 +256,14 @@ them.
      - extracted core
      - sign-off
 
-Two figures the specification asks for are not met, and both stand as unmet
-after three recorded sizings (listed in ``signoff/pending``). The TC after
-trim over mismatch is 44.8 ppm/C at 3 sigma: a production part trimmed once at
-27 C can leave 30 ppm/C. The amplifier's offset is the largest part of that
-spread.
+Two of the project's own rows are not met, and both stand as unmet after three
+recorded sizings (listed in ``signoff/pending``). The TC after trim over
+mismatch is 44.8 ppm/C at 3 sigma, so a production part trimmed once at 27 C
+can leave the 30 ppm/C of the specification, which its binding TC row holds
+with nominal matching only. The amplifier's offset, 0.294 mV sigma and about
+9 ppm/C of slope for each sigma after the trim, is one part of that spread.
+Each matched group's share was tabled on an earlier sizing and not rerun on
+the kept one ("Mismatch and the trimmed TC").
 
 Further figures
 ---------------
@@ -400,7 +403,8 @@ Not characterised
 - The blocks that are not drawn run as schematics with estimated wire loads.
 - Mismatch is sampled at typical alone (30 samples), for the output spread,
   the start-up, the amplifier's offset and the trimmed TC.
-- Noise is simulated at code 32; the model gives other codes.
+- The whole reference's noise is simulated at code 32 alone, and the model's
+  at the code that the trim chose (32 at tt).
 - Line and load regulation are not given as figures; the trimmed output at
   3.0 and 3.6 V is inside the trimmed-accuracy row.
 - A trimmed bias-current output and a trim at a second temperature are not
