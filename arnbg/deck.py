@@ -1,5 +1,6 @@
 """Deck text shared by the project's own ngspice runs of the whole reference."""
 
+import tomllib
 from pathlib import Path
 
 from arnbg import ngspice, sweep
@@ -25,6 +26,37 @@ def corner_libs(process, res, cap, hbt, mismatch=False):
         f".lib {models}/cornerHBT.lib hbt_{hbt}{tail}",
         f".lib {models}/cornerDIO.lib dio_tt",
     ])
+
+
+NETLISTS = ("schematic", "extracted")
+CONFIG = ROOT / "signoff" / "arnbg.toml"
+OPTIONS = "reltol=1e-4 method=gear"
+
+# The extracted ring of shorted dummy npn13G2 stopped cold sweeps without a shunt on every
+# node, so the extracted runs take the same rshunt as signoff/arnbg.toml's [spice].
+EXTRACTED_OPTIONS = f"{OPTIONS} rshunt=1e12"
+
+
+def drawn_cells(config=CONFIG):
+    """The cells with a layout in the sign-off configuration, whose extracted netlists are simulated."""
+    try:
+        with open(config, "rb") as handle:
+            entries = tomllib.load(handle).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the drawn cells from {config}: {error}") from None
+    names = [entry.get("name") for entry in entries if entry.get("layout")]
+    if not names or not all(names):
+        raise ValueError(f"{config} names no drawn cell with a layout")
+    return names
+
+
+def netlist_cells(netlist):
+    """Every cell for a schematic or an extracted run, and the options that go with it."""
+    if netlist not in NETLISTS:
+        raise ValueError(f"netlist {netlist!r} is neither schematic nor extracted")
+    if netlist == "extracted":
+        return cells(drawn_cells()), EXTRACTED_OPTIONS
+    return cells(), OPTIONS
 
 
 def cells(extracted=()):

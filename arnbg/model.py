@@ -467,9 +467,9 @@ def parameters(model, code):
 
 # Command line
 
-def header(process, res, cap, hbt):
-    return "\n".join([deck.corner_libs(process, res, cap, hbt),
-                      ".option reltol=1e-4 method=gear", deck.cells()])
+def header(process, res, cap, hbt, netlist):
+    cells, options = deck.netlist_cells(netlist)
+    return "\n".join([deck.corner_libs(process, res, cap, hbt), f".option {options}", cells])
 
 
 class _Parser(argparse.ArgumentParser):
@@ -487,6 +487,8 @@ def main(argv=None):
     parser.add_argument("--vdd", default="3.3", help="supply in V, 3.0 to 3.6")
     parser.add_argument("--temp", default="27", help="temperature of the noise figures in C, "
                         "-40 to 105 in 5 C steps, or 27")
+    parser.add_argument("--netlist", default="schematic", help="schematic, or extracted for the drawn "
+                        "cells' netlists from make layout")
     parser.add_argument("--out", default=None, help="folder for the block runs (default: a temporary one)")
     args = parser.parse_args(argv)
 
@@ -501,6 +503,8 @@ def main(argv=None):
         parser.error(f"--vdd {args.vdd!r} is not a number")
     if not 3.0 <= vdd <= 3.6:
         parser.error(f"--vdd {vdd:g} is outside 3.0 to 3.6 V")
+    if args.netlist not in deck.NETLISTS:
+        parser.error(f"unknown netlist {args.netlist!r}, expected schematic or extracted")
     try:
         temp = float(args.temp)
     except ValueError:
@@ -511,11 +515,11 @@ def main(argv=None):
     try:
         with tempfile.TemporaryDirectory(prefix="arnbg-model-") as scratch:
             folder = Path(args.out) if args.out else Path(scratch)
-            runner = Runner(folder, header(args.corner, args.res, args.cap, args.hbt), vdd)
+            runner = Runner(folder, header(args.corner, args.res, args.cap, args.hbt, args.netlist), vdd)
             model = characterise(runner)
             report(model, runner, temp, f"{args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), {vdd:g} V, "
-                          "schematic cells")
-    except (ModelError, blocks.BlockError, ngspice.NgspiceError, ValueError) as error:
+                          f"{'extracted core cells' if args.netlist == 'extracted' else 'schematic'}")
+    except (ModelError, blocks.BlockError, ngspice.NgspiceError, ValueError, FileNotFoundError) as error:
         print(f"arnbg.model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -345,8 +345,9 @@ at every code, the amplifier's offset bench, the mirror's ratios, the
 squarer's transfer and the curvature block), solves the core's equations at
 each temperature, trims itself as production does, and prints the TC it
 predicts and the output noise, with each block's share. It simulates the
-schematic netlists; the sign-off run's model bench uses the extracted cells
-and compares the model with the trimmed transistors at every temperature.
+schematic netlists, or the drawn cells' extracted ones with ``--netlist
+extracted``; the sign-off run's model bench uses the extracted cells and
+compares the model with the trimmed transistors at every temperature.
 
 Plots
 -----

@@ -176,6 +176,7 @@ def test_bench_circuit_drops_title_and_control():
     (["--vdd", "5"], "outside 3.0 to 3.6"),
     (["--temp", "26"], "not one of the tables' temperatures"),
     (["--temp", "hot"], "not a number"),
+    (["--netlist", "nokit"], "unknown netlist"),
 ])
 def test_bad_arguments_stop_with_a_clear_error(argv, words, capsys):
     with pytest.raises(SystemExit) as stop:

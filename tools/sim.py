@@ -5,7 +5,6 @@ import argparse
 import csv
 import io
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,20 +15,13 @@ from arnbg.measure import box_tc_ppm  # noqa: E402
 
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 PASSIVES = ["typ", "bcs", "wcs"]
-NETLISTS = ["schematic", "extracted"]
+NETLISTS = list(reference.NETLISTS)
 VDD_RANGE = (2.5, 3.6)
 TEMP_RANGE = (-55.0, 125.0)
 
 TRIM_TEMP = 27.0
 SWEEP_TEMPS = (-40, 105, 5)
 CSV_HEADER = ["code", "temp_c", "vref_v"]
-CONFIG = ROOT / "signoff" / "arnbg.toml"
-OPTIONS = "reltol=1e-4 method=gear"
-
-# The extracted ring of shorted dummy npn13G2 stopped cold sweeps without a shunt on every
-# node, so the extracted runs take the same rshunt as signoff/arnbg.toml's [spice].
-EXTRACTED_OPTIONS = f"{OPTIONS} rshunt=1e12"
-
 FIGURE_SIZE_IN = (6.4, 4.0)
 FIGURE_DPI = 100
 
@@ -50,30 +42,22 @@ def number(text, name, low, high):
 
 # Netlists
 
-def drawn_cells(config=CONFIG):
-    """The cells with a layout in the sign-off configuration, whose extracted netlists are simulated."""
+def drawn_cells(config=reference.CONFIG):
     try:
-        with open(config, "rb") as handle:
-            entries = tomllib.load(handle).get("cell", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SimError(f"cannot read the drawn cells from {config}: {error}") from None
-    cells = [entry.get("name") for entry in entries if entry.get("layout")]
-    if not cells or not all(cells):
-        raise SimError(f"{config} names no drawn cell with a layout")
-    return cells
+        return reference.drawn_cells(config)
+    except ValueError as error:
+        raise SimError(str(error)) from None
 
 
 def cells(netlist):
-    if netlist not in NETLISTS:
-        raise SimError(f"netlist {netlist!r} is neither schematic nor extracted")
     try:
-        return reference.cells(drawn_cells() if netlist == "extracted" else ())
+        return reference.netlist_cells(netlist)[0]
     except (FileNotFoundError, ValueError) as error:
         raise SimError(str(error)) from None
 
 
 def options(netlist):
-    return EXTRACTED_OPTIONS if netlist == "extracted" else OPTIONS
+    return reference.EXTRACTED_OPTIONS if netlist == "extracted" else reference.OPTIONS
 
 
 def header(process, res, cap, hbt, temp, netlist):

@@ -164,14 +164,15 @@ with both passive sets, -40 and 105 C, 3.0 and 3.6 V, outside CI, into `build/cr
 "Crossings" in doc/ keeps what moved. `python3 tools/op_box.py` prints every MOS device's
 least saturation margin and largest gate voltage over the same box.
 
-`python -m arnbg.model --corner ff` (with `--res`, `--cap`, `--hbt`, `--vdd` and `--temp` as
-needed) simulates each block alone at that corner: the array's VBE against current, the
+`python -m arnbg.model --corner ff` (with `--res`, `--cap`, `--hbt`, `--vdd`, `--temp` and
+`--netlist` as needed) simulates each block alone at that corner: the array's VBE against current, the
 resistor network and the G2 legs at every code, the amplifier's offset bench over temperature,
 the mirror's ratios, the squarer's transfer and the curvature block. It solves the core's
 equations at each temperature from those tables, trims itself as production does, and prints
 the parameters it used, VREF against temperature, the box TC, and the output noise from 0.1 to
-10 Hz and from 10 Hz to 100 kHz with each source's share, from `.noise` of every block. It uses
-the schematic netlists and takes about 30 s. The model bench (`benches/model.py`) does the same
+10 Hz and from 10 Hz to 100 kHz with each source's share, from `.noise` of every block. It uses the
+schematic netlists unless `--netlist extracted` asks for the drawn cells' (after `make layout`),
+and takes about 30 s. The model bench (`benches/model.py`) does the same
 on the sign-off run's netlists, trims the transistors beside it, and compares the two at the
 transistors' code.
 
