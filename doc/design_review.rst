@@ -273,8 +273,8 @@ row. These cases, and one about the model itself, are covered here.
      - A dip of the supply to 1.5 V overshot VREF to 0.99 V at ff, 105 C,
        3.0 V before it recovered in 4 us.
      - no row, a datasheet figure
-     - A dip bench (3.3 V to 1.5 V for 10 us, 1 us edges) at every corner,
-       -40 and 105 C, 3.0, 3.3 and 3.6 V. The overshoot is stated in the
+     - A dip bench (from the supply to 1.5 V for 10 us, 1 us edges) at
+       every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V. The overshoot is stated in the
        datasheet and not mended (see "Design failures").
      - the project's dip_recovery row (within 1 % in 20 us)
    * - 3

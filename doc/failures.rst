@@ -398,9 +398,10 @@ corners (signoff sim of the model bench).
 Overshoot after a supply dip
 ----------------------------
 
-The dip bench (3.3 V to 1.5 V for 10 us) lifts VREF to 1.054 V at slow_cold,
-105 C, 3.3 V, 0.45 V above its final value, and above 1 V at two more hot
-cases, against 0.875 V at tt for the first cut. During the dip the core is out
+The dip bench (the supply down to 1.5 V for 10 us) lifts VREF to 1.054 V at
+slow_cold, 105 C, 3.3 V, 0.45 V above its final value, and above 1 V at 105 C
+and every supply at slow_cold and fast_hot_crossed (six cases), against
+0.875 V at tt for the first cut. During the dip the core is out
 of balance (a at 0.485 V, b at 0.450 V) and the amplifier's first-stage output
 o1 ramps on the compensation capacitor from 0.864 V to 0.963 V. On the return
 edge the second stage therefore sinks too much from the mirror master,
