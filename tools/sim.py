@@ -140,16 +140,6 @@ def settled(args):
 
 # Every code over temperature
 
-# A nodeset on a and b alone let a sweep leave the working solution in the trim bench,
-# so vg and o1 start near their working values too.
-def nodeset(vdd):
-    return f"{reference.NODESET} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
-
-
-def set_code(code, high):
-    return "\n".join(f"alter vpin{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(6))
-
-
 def temp_legs():
     """The grid below 27 C, falling, and the grid above it, rising."""
     start, stop, step = SWEEP_TEMPS
@@ -177,14 +167,13 @@ def code_sweeps(code):
 
 def sweep_deck(process, res, cap, hbt, vdd, netlist):
     """One run: for every code, a point at 27 C and the sweeps from there to -40 and 105 C."""
-    pins = "\n".join(f"vpin{bit} pin{bit} 0 dc 0\nrpin{bit} pin{bit} trim{bit} 1k" for bit in range(6))
     body = []
     for code in range(trim.CODE_COUNT):
-        body += [set_code(code, vdd), code_sweeps(code)]
+        body += [reference.set_code(code, vdd), code_sweeps(code)]
     return f"""arnbg, every trim code over temperature, {process}, {vdd:g} V, {netlist}
 {header(process, res, cap, hbt, TRIM_TEMP, netlist)}
 
-{reference.harness(f"dc {vdd}", pins, nodeset(vdd))}
+{reference.harness(f"dc {vdd}", reference.pin_sources(), reference.command_nodeset(vdd))}
 
 .control
 set num_threads=1
