@@ -223,7 +223,7 @@ them.
      - tt, 27 C, 30 samples
      - at most 0.18 mV
      - 0.294 mV, missed
-     - extracted core
+     - schematic amplifier and mirror, extracted array and network
      - sign-off
    * - Box TC after trim over mismatch (project)
      - tt, 3.3 V, 30 samples, mean plus 3 sigma

@@ -75,12 +75,13 @@ kit DRC, LVS, extraction and one row on the extracted cell), each with SIGNOFF P
 
 The dip lifts VREF to 1.054 V at worst (slow_cold, 105 C, 3.3 V) before it recovers, and the
 output noise is 20.3 uV rms from 0.1 to 10 Hz and 114.8 uV rms from 10 Hz to 100 kHz at tt
-(both from the same run). `doc/datasheet.rst` has every row with its conditions, and the plots.
+(both from the same run). The datasheet ("arnbg datasheet") has every row with its
+conditions, and the plots.
 
-Rows not met are listed in `signoff/pending`, which CI prints. The three sizings
-tried against the TC over mismatch and the amplifier's offset are in "Design failures", section "Trimmed TC over mismatch,
-and what the sizing for it broke"; each matched group's share of the output spread is in
-"Mismatch and the trimmed TC".
+Rows not met are listed in `signoff/pending`, which CI prints. The three sizings tried against
+the TC over mismatch and the amplifier's offset are in "Design failures", section "Trimmed TC
+over mismatch, and what the sizing for it broke"; each matched group's share of the output
+spread is in "Mismatch and the trimmed TC".
 
 ![drawn core](doc/core.png)
 
