@@ -84,16 +84,24 @@ option numdgt=12
 """
 
 
-def run(folder, deck, header, init):
-    """Run one block deck in folder. init writes the folder's .spiceinit (outside signoff)."""
+def run_text(folder, name, deck_text, init):
+    """Run a deck as NAME.sp in folder. init writes the folder's .spiceinit (outside signoff).
+
+    A run whose log reports an error fails even where ngspice exits 0.
+    """
     try:
-        stdout = ngspice.run(folder, deck.name, text(deck, header), init=init)
+        stdout = ngspice.run(folder, name, deck_text, init=init)
     except ngspice.NgspiceError as error:
-        raise BlockError(f"block {deck.name}: {error}") from None
-    log = (Path(folder) / f"{deck.name}.log").read_text()
-    if re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", log, re.MULTILINE | re.IGNORECASE):
-        raise BlockError(f"block {deck.name}: ngspice reported an error, see {Path(folder) / deck.name}.log")
+        raise BlockError(f"block {name}: {error}") from None
+    log = Path(folder) / f"{name}.log"
+    if re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", log.read_text(),
+                 re.MULTILINE | re.IGNORECASE):
+        raise BlockError(f"block {name}: ngspice reported an error, see {log}")
     return stdout
+
+
+def run(folder, deck, header, init):
+    return run_text(folder, deck.name, text(deck, header), init)
 
 
 def columns(folder, filename, names, count):
@@ -219,7 +227,10 @@ def g2_tables(folder):
 
 def bench_circuit(path, vdd):
     """A bench deck's circuit: its title and control block left out, {vdd} filled in."""
-    lines = Path(path).read_text().splitlines()
+    try:
+        lines = deck.bench_text(path, vdd).splitlines()
+    except ValueError as error:
+        raise BlockError(str(error)) from None
     body = []
     inside = False
     for line in lines[1:]:
@@ -229,7 +240,7 @@ def bench_circuit(path, vdd):
         elif word.startswith(".endc"):
             inside = False
         elif not inside and word != ".end":
-            body.append(line.replace("{vdd}", f"{vdd:g}").replace("{vdd-1.3}", f"{vdd - 1.3:g}"))
+            body.append(line)
     if inside:
         raise BlockError(f"{path}: .control without .endc")
     return "\n".join(body)
@@ -390,14 +401,7 @@ def noise_text(noise, header, temp):
 
 
 def run_noise(folder, noise, header, init, temp):
-    name = f"noise_{noise.name}"
-    try:
-        ngspice.run(folder, name, noise_text(noise, header, temp), init=init)
-    except ngspice.NgspiceError as error:
-        raise BlockError(f"block noise {noise.name}: {error}") from None
-    log = (Path(folder) / f"{name}.log").read_text()
-    if re.search(r"^\s*Error\b|simulation\(s\) aborted|Timestep too small", log, re.MULTILINE | re.IGNORECASE):
-        raise BlockError(f"block noise {noise.name}: ngspice reported an error, see {Path(folder) / name}.log")
+    run_text(folder, f"noise_{noise.name}", noise_text(noise, header, temp), init)
     return {label: Path(folder) / f"{noise.name}_{label}.raw" for label, _, _ in noise.runs}
 
 

@@ -1,5 +1,7 @@
 """Deck text shared by the project's own ngspice runs of the whole reference."""
 
+import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -103,6 +105,15 @@ cload vref vss 2p
 
 # Command benches: the reference through signoff's header and netlist, codes set by alter
 
+def command_environment():
+    """What signoff gives a command bench: header, netlist, run folder, supply and temperature."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise ValueError(f"{missing} is not set, run this bench through signoff") from None
+
+
 def pin_sources():
     """Trim pins fed from sources through the pad resistance, so a run can alter the code."""
     return "\n".join(f"vpin{bit} pin{bit} 0 dc 0\nrpin{bit} pin{bit} trim{bit} 1k" for bit in range(6))
@@ -154,3 +165,36 @@ def run_sweeps(folder, name, text):
         raise ValueError(f"{name}: core not running at code {code}, {temp:g} C "
                          f"({running * 1e3:.1f} mV across G2)")
     return [(code, temp, vref) for code, temp, vref, _ in points]
+
+
+# Bench decks run outside signoff, by the model, the model bench and make plots
+
+TOP_INCLUDE = re.compile(r"^\.include\s+\S*design/arnbg\.spice\s*$", re.M | re.I)
+SUPPLY = re.compile(r"\{vdd\s*(?:([-+])\s*([0-9.]+))?\}")
+
+
+def bench_text(path, vdd, top=None):
+    """A bench deck's text with {vdd} and {vdd-X} filled in.
+
+    top replaces the deck's one include of design/arnbg.spice (an empty string drops it);
+    with top None the deck must have no such include. Any other parameter left in braces
+    is an error, since nothing here would fill it.
+    """
+    text = Path(path).read_text()
+    found = len(TOP_INCLUDE.findall(text))
+    if top is None and found:
+        raise ValueError(f"{path}: includes design/arnbg.spice, but its cells come from the run")
+    if top is not None:
+        if found != 1:
+            raise ValueError(f"{path}: expected one .include of design/arnbg.spice, found {found}")
+        text = TOP_INCLUDE.sub(lambda _: top, text)
+
+    def supply(match):
+        sign, offset = match.groups()
+        value = vdd if sign is None else vdd + float(f"{sign}{offset}")
+        return f"{value:g}"
+
+    text = SUPPLY.sub(supply, text)
+    if re.search(r"\{[^}]*\}", text):
+        raise ValueError(f"{path}: a parameter other than {{vdd}} is left to fill")
+    return text

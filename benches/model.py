@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """arnbg model bench: block simulations, the model, and the trimmed transistors beside it."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,15 +16,6 @@ TEMPS = blocks.SWEEP.split()
 
 class BenchError(Exception):
     pass
-
-
-def environment():
-    try:
-        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-                float(os.environ["SIGNOFF_TEMP"]))
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set, run this bench through signoff") from None
 
 
 class Transistors:
@@ -66,14 +56,10 @@ class Transistors:
 
 def reference_noise(header, netlist, folder, vdd):
     """The noise bench's own deck on the whole reference: (lf, hf) in uV rms."""
-    lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
-    top = ".include ../design/arnbg.spice"
-    if top not in lines:
-        raise BenchError(f"benches/noise.sp does not include the top level as {top!r}")
-    lines = [f".include {ROOT / 'design' / 'arnbg.spice'}" if line == top else line.replace("{vdd}", f"{vdd:g}")
-             for line in lines]
-    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
     try:
+        title, _, rest = reference.bench_text(ROOT / "benches" / "noise.sp", vdd,
+                                              f".include {ROOT / 'design' / 'arnbg.spice'}").partition("\n")
+        text = "\n".join([title, f".include {header}", f".include {netlist}", rest])
         ngspice.run(folder, "reference_noise", text, init=False)
         generators = noise_data.pick_generators(noise_data.read_noise(folder / "noise.raw"))
         figures, _, _ = noise_data.report(generators)
@@ -85,7 +71,7 @@ def reference_noise(header, netlist, folder, vdd):
 
 
 def main():
-    header, netlist, folder, vdd, corner_temp = environment()
+    header, netlist, folder, vdd, corner_temp = reference.command_environment()
 
     # Blocks, then the model
     runner = arnbg_model.Runner(folder, f".include {header}\n.include {netlist}", vdd, init=False)

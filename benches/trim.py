@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """arnbg trim bench: production trim at 3.3 V and 27 C, then the trimmed part over temperature."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -22,14 +21,6 @@ class BenchError(Exception):
     pass
 
 
-def environment():
-    try:
-        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set, run this bench through signoff") from None
-
-
 def deck(header, netlist, body):
     return reference.command_deck("arnbg trim bench", header, netlist, TRIM_VDD, body)
 
@@ -45,7 +36,7 @@ def run(folder, name, text):
 
 
 def main():
-    header, netlist, folder, vdd = environment()
+    header, netlist, folder, vdd, _ = reference.command_environment()
 
     # Every code at the trim supply and temperature
     body = []

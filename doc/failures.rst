@@ -350,11 +350,11 @@ long gets a second tie on its left. The measurement now gives at most
 Model tables read at one temperature
 ------------------------------------
 
-The first block runs of the model swept the diode current as the inner
-variable and temperature as the outer one (``dc vsw ... temp -40 105 5``).
-The array's VBE at 63 nA then moved by 3 pA of current between -40 and -35 C,
-where it should move by a factor of two, so the bipolars never saw the new
-temperature. A loop of ``option temp`` runs instead stopped at 105 C.
+The first block runs of the model swept the array's voltage as the inner
+variable and temperature as the outer one (``dc vsw ... temp -40 105 5``). In
+that run, at tt on the schematic, the current at 0.3 V rose by 0.04 % from -40
+to -35 C, where it should grow about 2.6 times, so the bipolars never saw the
+new temperature. A loop of ``option temp`` runs instead stopped at 105 C.
 
 Fix: every table sweeps temperature as the inner variable (``dc temp -40 105
 5 vsw ...``), the form the trim bench has always used, and the tables read
@@ -381,8 +381,18 @@ The curvature block's table of Q3's base current was first read on a log
 scale, and the model stopped on a negative value: below about 0.5 V at
 -40 C the current out of node a into the nine bases is a leakage of the other
 sign. Fix: the base current is interpolated as a current, the collector
-current still on a log scale. The model's error against the transistors at
-tt, schematic, was 27 uV at worst after the change (105 C).
+current still on a log scale. After the change ``python -m arnbg.model
+--corner tt`` differed from ``tools/sim.py --sweep-tc`` at code 32, both on the
+schematic, by 27 uV at worst (105 C).
+
+The k mirror's table too short for Isq
+---------------------------------------
+
+The first model run at tt (``python -m arnbg.model --corner tt``) stopped with
+the k mirror's table read outside its range: the table ran from 20 to 400 nA,
+and Isq is 465 nA at tt, 0.28 to 0.79 uA over the box. Fix: the curvature
+block's run feeds the k mirror from 0.1 to 2 uA, so that a squarer that
+subtracts too little (the planted i2b fault) still reads inside the table.
 
 Model noise compared at two temperatures
 ----------------------------------------
@@ -400,10 +410,12 @@ Overshoot after a supply dip
 
 The dip bench (the supply down to 1.5 V for 10 us) lifts VREF to 1.054 V at
 slow_cold, 105 C, 3.3 V, 0.45 V above its final value, and above 1 V at 105 C
-and every supply at slow_cold and fast_hot_crossed (six cases), against
-0.875 V at tt for the first cut. During the dip the core is out
-of balance (a at 0.485 V, b at 0.450 V) and the amplifier's first-stage output
-o1 ramps on the compensation capacitor from 0.864 V to 0.963 V. On the return
+and every supply at slow_cold and fast_hot_crossed (six cases, dip bench in the
+signoff run), against 0.875 V at tt for the first cut. In one ngspice run of
+the dip deck at slow_cold, 105 C, 3.3 V with the inner nodes saved, the core
+is out of balance during the dip (a at 0.485 V, b at 0.450 V) and the
+amplifier's first-stage output o1 ramps on the compensation capacitor from
+0.864 V to 0.963 V. On the return
 edge the second stage therefore sinks too much from the mirror master,
 vdd - vg rises from 1.358 V to 1.592 V, and VREF follows until o1 comes back.
 Recovery within 1 % takes 15.2 us at worst (slow_cold_crossed, 105 C, 3.0 V),
@@ -431,8 +443,9 @@ mended: no row holds that band, and the datasheet's plot shows it.
 Start-up overshoot
 ------------------
 
-At slow_cold_crossed, -40 C, 3.3 V the output reaches about 1.13 V 2 us after
-the supply ramp ends, before it settles 14.8 us after the ramp. Its cause was
+In the start-up run of ``make plots`` at slow_cold_crossed, -40 C, 3.3 V the
+output reaches about 1.13 V 2 us after the supply ramp ends, before it
+settles 14.8 us after the ramp. Its cause was
 not run down. Not mended: the settling row is met, and the datasheet states
 the overshoot.
 

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import sim  # noqa: E402
-from arnbg import ngspice, trim  # noqa: E402
+from arnbg import deck as reference, ngspice, trim  # noqa: E402
 from arnbg.measure import parse_figures, read_wrdata, trim_steps  # noqa: E402
 from arnbg.startup import RAMP_END_S, settle_us  # noqa: E402
 
@@ -107,13 +107,10 @@ def pick(corners, name):
 def bench_deck(path, corner, temp, vdd, control):
     """A bench deck with {vdd} filled, the corner, temperature and cells in front, and control
     lines added at the end of its .control block."""
-    text = Path(path).read_text()
-    include = re.compile(r"^\.include\s+\S*design/arnbg\.spice\s*$", re.M | re.I)
-    if len(include.findall(text)) != 1:
-        raise PlotError(f"{path}: expected one .include of design/arnbg.spice")
-    text = include.sub("", text).replace("{vdd}", f"{vdd:g}")
-    if re.search(r"\{\w+\}", text):
-        raise PlotError(f"{path}: a parameter other than {{vdd}} is left to fill")
+    try:
+        text = reference.bench_text(path, vdd, top="")
+    except ValueError as error:
+        raise PlotError(str(error)) from None
     if len(re.findall(r"^\.endc\b", text, re.M | re.I)) != 1:
         raise PlotError(f"{path}: expected one .endc")
 
