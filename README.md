@@ -175,7 +175,7 @@ the parameters it used, VREF against temperature, the box TC, and the output noi
 schematic netlists unless `--netlist extracted` asks for the drawn cells' (after `make layout`),
 and takes about 30 s. The model bench (`benches/model.py`) does the same
 on the sign-off run's netlists, trims the transistors beside it, and compares the two at the
-transistors' code.
+transistors' code. It trims both at the corner's own supply, where the trim bench trims at 3.3 V.
 
 ## Files
 
