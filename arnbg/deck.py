@@ -173,8 +173,8 @@ TOP_INCLUDE = re.compile(r"^\.include\s+\S*design/arnbg\.spice\s*$", re.M | re.I
 SUPPLY = re.compile(r"\{vdd\s*(?:([-+])\s*([0-9.]+))?\}")
 
 
-def bench_text(path, vdd, top=None):
-    """A bench deck's text with {vdd} and {vdd-X} filled in.
+def bench_text(path, vdd, top=None, code=32):
+    """A bench deck's text with {vdd}, {vdd-X} and {code} filled in.
 
     top replaces the deck's one include of design/arnbg.spice (an empty string drops it);
     with top None the deck must have no such include. Any other parameter left in braces
@@ -194,7 +194,10 @@ def bench_text(path, vdd, top=None):
         value = vdd if sign is None else vdd + float(f"{sign}{offset}")
         return f"{value:g}"
 
+    if not isinstance(code, int) or not 0 <= code <= 63:
+        raise ValueError(f"trim code {code!r} is not an integer from 0 to 63")
     text = SUPPLY.sub(supply, text)
+    text = re.sub(r"\{code\}", str(code), text)
     if re.search(r"\{[^}]*\}", text):
-        raise ValueError(f"{path}: a parameter other than {{vdd}} is left to fill")
+        raise ValueError(f"{path}: a parameter other than {{vdd}} and {{code}} is left to fill")
     return text

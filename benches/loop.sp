@@ -6,13 +6,20 @@ rsup sup sl 1
 lsup sl vdd 10n
 vgnd vss 0 0
 
-* trim pins at code 32
-rt0 trim0 vss 1k
-rt1 trim1 vss 1k
-rt2 trim2 vss 1k
-rt3 trim3 vss 1k
-rt4 trim4 vss 1k
-rt5 trim5 sup 1k
+* trim pins at {code}, a high bit tied to the supply, through the pad resistance
+.param code = {code}
+et0 pin0 vss sup vss {floor(code/1) - 2*floor(code/2)}
+et1 pin1 vss sup vss {floor(code/2) - 2*floor(code/4)}
+et2 pin2 vss sup vss {floor(code/4) - 2*floor(code/8)}
+et3 pin3 vss sup vss {floor(code/8) - 2*floor(code/16)}
+et4 pin4 vss sup vss {floor(code/16) - 2*floor(code/32)}
+et5 pin5 vss sup vss {floor(code/32) - 2*floor(code/64)}
+rt0 trim0 pin0 1k
+rt1 trim1 pin1 1k
+rt2 trim2 pin2 1k
+rt3 trim3 pin3 1k
+rt4 trim4 pin4 1k
+rt5 trim5 pin5 1k
 
 * the top level, with the amplifier's output on its own node vgr
 xq a b2 vss arnbg_qarray

@@ -22,6 +22,18 @@ def test_bench_text_replaces_or_drops_the_top_include(tmp_path):
     assert ".include" not in deck.bench_text(path, 3.3, top="")
 
 
+def test_bench_text_fills_the_trim_code(tmp_path):
+    path = write(tmp_path, "title\n.param code = {code}\n")
+    assert ".param code = 32\n" in deck.bench_text(path, 3.3)
+    assert ".param code = 0\n" in deck.bench_text(path, 3.3, code=0)
+
+
+@pytest.mark.parametrize("code", [64, -1, 31.5, "32"])
+def test_bench_text_refuses_a_code_outside_the_field(tmp_path, code):
+    with pytest.raises(ValueError, match="trim code"):
+        deck.bench_text(write(tmp_path, "title\n"), 3.3, code=code)
+
+
 @pytest.mark.parametrize("text, top, words", [
     ("title\nv1 a 0 {vdd} {temp}\n", None, "other than"),
     ("title\n.include ../design/arnbg.spice\n", None, "cells come from the run"),
