@@ -171,6 +171,8 @@ def run_sweeps(folder, name, text):
 
 TOP_INCLUDE = re.compile(r"^\.include\s+\S*design/arnbg\.spice\s*$", re.M | re.I)
 SUPPLY = re.compile(r"\{vdd\s*(?:([-+])\s*([0-9.]+))?\}")
+PLACEHOLDER = re.compile(r"\{\s*([A-Za-z_]\w*)\s*\}")
+PARAM = re.compile(r"^\.param\s+([A-Za-z_]\w*)\s*=", re.M | re.I)
 
 
 def bench_text(path, vdd, top=None, code=32):
@@ -178,7 +180,8 @@ def bench_text(path, vdd, top=None, code=32):
 
     top replaces the deck's one include of design/arnbg.spice (an empty string drops it);
     with top None the deck must have no such include. Any other parameter left in braces
-    is an error, since nothing here would fill it.
+    is an error, since nothing here would fill it. A brace that holds an expression, or names
+    one of the deck's own .param, is left for ngspice.
     """
     text = Path(path).read_text()
     found = len(TOP_INCLUDE.findall(text))
@@ -198,6 +201,7 @@ def bench_text(path, vdd, top=None, code=32):
         raise ValueError(f"trim code {code!r} is not an integer from 0 to 63")
     text = SUPPLY.sub(supply, text)
     text = re.sub(r"\{code\}", str(code), text)
-    if re.search(r"\{[^}]*\}", text):
+    own = {name.lower() for name in PARAM.findall(text)}
+    if any(word.lower() not in own for word in PLACEHOLDER.findall(text)):
         raise ValueError(f"{path}: a parameter other than {{vdd}} and {{code}} is left to fill")
     return text

@@ -48,3 +48,12 @@ def test_bench_text_refuses_a_deck_it_cannot_fill(tmp_path, text, top, words):
 def test_bench_text_of_a_missing_deck_fails(tmp_path):
     with pytest.raises(OSError):
         deck.bench_text(tmp_path / "absent.sp", 3.3)
+
+
+def test_bench_text_leaves_expressions_and_own_parameters_to_ngspice(tmp_path):
+    path = write(tmp_path, "title\n.param code = {code}\n.param half = 0.5\n"
+                           "et0 pin0 vss sup vss {floor(code/1) - 2*floor(code/2)}\nr1 a b {half}\n")
+    text = deck.bench_text(path, 3.3, code=5)
+    assert "{floor(code/1) - 2*floor(code/2)}" in text
+    assert "r1 a b {half}" in text
+

@@ -124,7 +124,7 @@ def test_psrr_deck_keeps_the_bench_circuit_and_adds_the_curve(monkeypatch):
     monkeypatch.setattr(sim, "header", fake_header)
     text = plots.bench_deck(ROOT / "benches" / "psrr.sp", SLOW, 105.0, 3.0, plots.PSRR_CONTROL)
 
-    assert text.startswith("arnbg psrr: supply rejection at code 32\n* header ss bcs wcs wcs 105 extracted\n")
+    assert text.startswith("arnbg psrr: supply rejection at a trim code\n* header ss bcs wcs wcs 105 extracted\n")
     assert "vsup sup 0 dc 3 ac 1\n" in text
     assert "echo psrr_10k_db = $&rej_10k" in text
     assert text.index("echo psrr_10k_db") < text.index("ac dec 20 1 1e+08") < text.index(".endc")
