@@ -1,8 +1,10 @@
 """Deck text shared by the project's own ngspice runs of the whole reference."""
 
+import math
 import os
 import re
 import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from arnbg import ngspice, sweep
@@ -32,12 +34,125 @@ def corner_libs(process, res, cap, hbt, mismatch=False):
 
 NETLISTS = ("schematic", "extracted")
 CONFIG = ROOT / "signoff" / "arnbg.toml"
+LIMITS = ROOT / "signoff" / "arnbg.limits.toml"
 OPTIONS = "reltol=1e-4 method=gear"
 
 # The extracted ring of shorted dummy npn13G2 stopped cold sweeps without a shunt on every
 # node, so the extracted runs take the same rshunt as signoff/arnbg.toml's [spice].
 EXTRACTED_OPTIONS = f"{OPTIONS} rshunt=1e12"
 
+
+# Corners
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+# A MOS corner name takes the passives of the sign-off corner that pairs with it. The
+# sign-off has no corner with sf or fs, so those two run typical passives.
+PAIRED = {"tt": "tt", "ss": "slow_cold", "ff": "fast_hot"}
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float | None
+    temp: float | None
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def read_corners(path=LIMITS):
+    """The [[corner]] tables of a limits file, in order, as {name: Corner}."""
+    try:
+        with open(path, "rb") as handle:
+            tables = tomllib.load(handle).get("corner", [])
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if not tables:
+        raise ValueError(f"{path} has no [[corner]] table")
+
+    corners = {}
+    for table in tables:
+        name = table.get("name")
+        if not isinstance(name, str) or not name:
+            raise ValueError(f"{path}: a [[corner]] has no name")
+        if name in corners:
+            raise ValueError(f"{path}: corner {name} is given twice")
+        if table.get("process") not in PROCESSES:
+            raise ValueError(f"{path}: corner {name} has process {table.get('process')!r}, "
+                             f"not one of {', '.join(PROCESSES)}")
+        passives = {}
+        for key in ("res", "cap", "hbt"):
+            passives[key] = table.get(key, "typ")
+            if passives[key] not in PASSIVES:
+                raise ValueError(f"{path}: corner {name} has {key} {passives[key]!r}, "
+                                 f"not one of {', '.join(PASSIVES)}")
+        numbers = {}
+        for key in ("vdd", "temp"):
+            value = table.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{path}: corner {name} has no number for {key}")
+            numbers[key] = float(value)
+        corners[name] = Corner(name, table["process"], numbers["vdd"], numbers["temp"], **passives)
+    return corners
+
+
+def corner_names(path=LIMITS):
+    """Every name a user may give: the MOS corners, then the sign-off's own."""
+    return list(PROCESSES) + [name for name in read_corners(path) if name not in PROCESSES]
+
+
+def pick_corner(name, res=None, cap=None, hbt=None, path=LIMITS):
+    """The corner a name stands for, with any passive given here in place of its own.
+
+    A sign-off corner brings its supply and temperature. A MOS corner brings its paired
+    passives and leaves supply and temperature None. Also returns a line that says where
+    the passives came from.
+    """
+    corners = read_corners(path)
+    where = shown(path)
+    given = {key: value for key, value in (("res", res), ("cap", cap), ("hbt", hbt)) if value is not None}
+    for key, value in given.items():
+        if value not in PASSIVES:
+            raise ValueError(f"unknown {key} corner {value!r}, expected one of {', '.join(PASSIVES)}")
+
+    if name in corners:
+        corner = corners[name]
+        source = f"process and passives of {name} in {where}"
+    elif name in PAIRED:
+        if PAIRED[name] not in corners:
+            raise ValueError(f"{where}: no corner {PAIRED[name]}, whose passives {name} takes")
+        paired = corners[PAIRED[name]]
+        corner = Corner(name, name, None, None, paired.res, paired.cap, paired.hbt)
+        source = f"passives of {paired.name} in {where}"
+    elif name in PROCESSES:
+        corner = Corner(name, name, None, None)
+        source = f"typical passives, since the sign-off pairs none with {name}"
+    else:
+        raise ValueError(f"unknown corner {name!r}, expected one of {', '.join(corner_names(path))}")
+
+    if given:
+        corner = replace(corner, **given)
+        source += ", " + " and ".join(f"{key} {value}" for key, value in given.items()) + " as given"
+    return corner, source
+
+
+def shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def corner_label(corner):
+    """The corner's name, its process where that differs, and its passives."""
+    process = "" if corner.process == corner.name else f"{corner.process}, "
+    return f"{corner.name} ({process}res {corner.res}, cap {corner.cap}, hbt {corner.hbt})"
+
+
+# Netlists
 
 def drawn_cells(config=CONFIG):
     """The cells with a layout in the sign-off configuration, whose extracted netlists are simulated."""

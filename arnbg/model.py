@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -23,9 +24,6 @@ SINK_SHARE = 0.75 * 8.015 / 8.0
 # Q3's collector copies Q1's until the model has its own table; used only to set the
 # currents of the mirror and squarer runs.
 BETA_GUESS = 100.0
-
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES = ("typ", "bcs", "wcs")
 
 # Perturbations the noise and sensitivity figures use; every one is zero in the model itself
 DELTAS = ("vos", "a", "b", "g2", "b2", "mb", "mv", "ib", "i2b", "iin", "sq", "k", "vref")
@@ -477,50 +475,68 @@ class _Parser(argparse.ArgumentParser):
         self.exit(2, f"{self.prog}: error: {message}\n")
 
 
+def out_folder(path):
+    """Make the --out folder, or say in one line why it cannot be written."""
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise ModelError(f"cannot make --out {path}: {error.strerror}") from None
+    if not os.access(path, os.W_OK):
+        raise ModelError(f"cannot write to --out {path}")
+    return path
+
+
 def main(argv=None):
     parser = _Parser(prog="arnbg.model", allow_abbrev=False,
                      description="TC and noise of the arnbg reference from block simulations at one corner.")
-    parser.add_argument("--corner", default="tt", help=f"MOS corner, one of {', '.join(PROCESSES)}")
-    parser.add_argument("--res", default="typ", help=f"rppd and rhigh corner, one of {', '.join(PASSIVES)}")
-    parser.add_argument("--cap", default="typ", help="capacitor corner")
-    parser.add_argument("--hbt", default="typ", help="npn13G2 corner")
-    parser.add_argument("--vdd", default="3.3", help="supply in V, 3.0 to 3.6")
-    parser.add_argument("--temp", default="27", help="temperature of the noise figures in C, "
-                        "-40 to 105 in 5 C steps, or 27")
+    parser.add_argument("--corner", default="tt", help=f"MOS corner ({', '.join(deck.PROCESSES)}) with the "
+                        "passives the sign-off pairs with it, or a sign-off corner such as slow_cold")
+    parser.add_argument("--res", help=f"rppd and rhigh corner, one of {', '.join(deck.PASSIVES)}, "
+                        "in place of the corner's")
+    parser.add_argument("--cap", help="capacitor corner, in place of the corner's")
+    parser.add_argument("--hbt", help="npn13G2 corner, in place of the corner's")
+    parser.add_argument("--vdd", help="supply in V, 3.0 to 3.6 (default: the sign-off corner's, or 3.3)")
+    parser.add_argument("--temp", help="temperature of the noise figures in C, -40 to 105 in 5 C steps, "
+                        "or 27 (default: the sign-off corner's, or 27)")
     parser.add_argument("--netlist", default="schematic", help="schematic, or extracted for the drawn "
                         "cells' netlists from make layout")
     parser.add_argument("--out", default=None, help="folder for the block runs (default: a temporary one)")
     args = parser.parse_args(argv)
 
-    if args.corner not in PROCESSES:
-        parser.error(f"unknown corner {args.corner!r}, expected one of {', '.join(PROCESSES)}")
-    for name in ("res", "cap", "hbt"):
-        if getattr(args, name) not in PASSIVES:
-            parser.error(f"unknown {name} corner {getattr(args, name)!r}, expected one of {', '.join(PASSIVES)}")
     try:
-        vdd = float(args.vdd)
+        corner, source = deck.pick_corner(args.corner, args.res, args.cap, args.hbt)
+    except ValueError as error:
+        parser.error(str(error))
+    vdd_text = args.vdd if args.vdd is not None else f"{3.3 if corner.vdd is None else corner.vdd:g}"
+    temp_text = args.temp if args.temp is not None else f"{blocks.TRIM_TEMP if corner.temp is None else corner.temp:g}"
+    try:
+        vdd = float(vdd_text)
     except ValueError:
-        parser.error(f"--vdd {args.vdd!r} is not a number")
+        parser.error(f"--vdd {vdd_text!r} is not a number")
     if not 3.0 <= vdd <= 3.6:
         parser.error(f"--vdd {vdd:g} is outside 3.0 to 3.6 V")
     if args.netlist not in deck.NETLISTS:
         parser.error(f"unknown netlist {args.netlist!r}, expected schematic or extracted")
     try:
-        temp = float(args.temp)
+        temp = float(temp_text)
     except ValueError:
-        parser.error(f"--temp {args.temp!r} is not a number")
+        parser.error(f"--temp {temp_text!r} is not a number")
     if not any(abs(temp - t) < 1e-9 for t in list(blocks.temperatures()) + [blocks.TRIM_TEMP]):
         parser.error(f"--temp {temp:g} is not one of the tables' temperatures, -40 to 105 C in 5 C steps, or 27")
 
     try:
         with tempfile.TemporaryDirectory(prefix="arnbg-model-") as scratch:
-            folder = Path(args.out) if args.out else Path(scratch)
-            runner = Runner(folder, header(args.corner, args.res, args.cap, args.hbt, args.netlist), vdd)
+            folder = out_folder(Path(args.out)) if args.out else Path(scratch)
+            runner = Runner(folder, header(corner.process, corner.res, corner.cap, corner.hbt, args.netlist), vdd)
             model = characterise(runner)
-            report(model, runner, temp, f"{args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), {vdd:g} V, "
-                          f"{'extracted core cells' if args.netlist == 'extracted' else 'schematic'}")
-    except (ModelError, blocks.BlockError, ngspice.NgspiceError, ValueError, FileNotFoundError) as error:
+            netlist = "extracted core cells" if args.netlist == "extracted" else "schematic"
+            report(model, runner, temp, f"{deck.corner_label(corner)}, {vdd:g} V, {netlist}", source)
+    except (ModelError, blocks.BlockError, ngspice.NgspiceError, ValueError) as error:
         print(f"arnbg.model: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"arnbg.model: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 
@@ -544,12 +560,14 @@ def noise_lines(result):
     return lines
 
 
-def report(model, runner, temp, where):
+def report(model, runner, temp, where, source=None):
     result, readings = model.own_trim()
     code = result.code
     sweep = model.sweep(code)
     noise_result = noise(model, runner, code, temp)
     print(f"arnbg model at {where}")
+    if source:
+        print(source)
     print(f"trim at 27 C from codes {', '.join(str(c) for c, _ in readings)}: code {code} ({result.trim})")
     print()
     for name, value, note in parameters(model, code):

@@ -368,6 +368,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args()
+    out = Path(args.out)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        parser.exit(1, f"core.py: cannot make {out}: {error.strerror}\n")
+    if not os.access(out, os.W_OK):
+        parser.exit(1, f"core.py: cannot write to {out}\n")
 
     layout = db.Layout()
     layout.dbu = 0.001
@@ -377,8 +384,6 @@ def main():
         draw_squarer(layout, ROOT / "design/arnbg_squarer.spice"),
     ]
 
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     for block in blocks:
         options = db.SaveLayoutOptions()
         options.write_context_info = False

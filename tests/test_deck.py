@@ -57,3 +57,64 @@ def test_bench_text_leaves_expressions_and_own_parameters_to_ngspice(tmp_path):
     assert "{floor(code/1) - 2*floor(code/2)}" in text
     assert "r1 a b {half}" in text
 
+
+# Corners
+
+CORNERS = deck.ROOT / "tests" / "cases" / "corners_limits.toml"
+
+
+@pytest.mark.parametrize("name, signoff, passives", [
+    ("ss", "slow_cold", ("bcs", "wcs", "wcs")),
+    ("ff", "fast_hot", ("wcs", "bcs", "bcs")),
+])
+def test_mos_corner_takes_the_passives_the_signoff_pairs_with_it(name, signoff, passives):
+    corner, source = deck.pick_corner(name)
+    assert (corner.process, corner.res, corner.cap, corner.hbt) == (name, *passives)
+    assert corner.vdd is None and corner.temp is None
+    assert signoff in source and "arnbg.limits.toml" in source
+
+
+def test_mos_corner_follows_the_limits_file():
+    corner, source = deck.pick_corner("ss", path=CORNERS)
+    assert (corner.res, corner.cap, corner.hbt) == ("wcs", "bcs", "typ")
+    assert "slow_cold" in source
+
+
+def test_mos_corner_without_a_pair_in_the_file_fails():
+    with pytest.raises(ValueError, match="no corner fast_hot"):
+        deck.pick_corner("ff", path=CORNERS)
+
+
+@pytest.mark.parametrize("name", ["tt", "sf", "fs"])
+def test_other_mos_corners_run_typical_passives(name):
+    corner, _ = deck.pick_corner(name)
+    assert (corner.process, corner.res, corner.cap, corner.hbt) == (name, "typ", "typ", "typ")
+
+
+def test_signoff_corner_brings_its_supply_temperature_and_passives():
+    corner, source = deck.pick_corner("slow_cold_crossed")
+    assert corner == deck.Corner("slow_cold_crossed", "ss", 3.0, -40.0, "wcs", "wcs", "bcs")
+    assert "slow_cold_crossed" in source
+    assert deck.corner_label(corner) == "slow_cold_crossed (ss, res wcs, cap wcs, hbt bcs)"
+
+
+def test_given_passives_override_the_corner():
+    corner, source = deck.pick_corner("ss", res="typ", hbt="bcs")
+    assert (corner.res, corner.cap, corner.hbt) == ("typ", "wcs", "bcs")
+    assert "res typ and hbt bcs as given" in source
+
+
+@pytest.mark.parametrize("name, given, words", [
+    ("nokit", {}, "unknown corner 'nokit'"),
+    ("ss", {"cap": "max"}, "unknown cap corner 'max'"),
+])
+def test_unknown_corners_fail(name, given, words):
+    with pytest.raises(ValueError, match=words):
+        deck.pick_corner(name, **given)
+
+
+def test_corner_names_hold_the_mos_corners_and_the_signoffs():
+    names = deck.corner_names()
+    assert names[:5] == ["tt", "ss", "ff", "sf", "fs"]
+    assert {"slow_cold", "fast_hot", "slow_cold_crossed", "fast_hot_crossed"} <= set(names)
+    assert names.count("tt") == 1

@@ -192,3 +192,56 @@ def test_failing_block_run_stops_the_model(tmp_path, monkeypatch):
     runner = model.Runner(tmp_path / "run", "* no models", 3.3)
     with pytest.raises(blocks.BlockError):
         model.characterise(runner)
+
+
+def caught_model(monkeypatch):
+    """What main hands the block runs and the report, with neither run."""
+    seen = {}
+
+    def header(*args):
+        seen["header"] = args
+        return "* header"
+
+    def report(characterised, runner, temp, where, source):
+        seen.update(vdd=runner.vdd, temp=temp, where=where, source=source)
+
+    monkeypatch.setattr(model, "header", header)
+    monkeypatch.setattr(model, "characterise", lambda runner: None)
+    monkeypatch.setattr(model, "report", report)
+    return seen
+
+
+@pytest.mark.parametrize("argv, passives, temp, vdd, words", [
+    (["--corner", "ff"], ("ff", "wcs", "bcs", "bcs"), 27.0, 3.3, "passives of fast_hot"),
+    (["--corner", "ss"], ("ss", "bcs", "wcs", "wcs"), 27.0, 3.3, "passives of slow_cold"),
+    (["--corner", "fast_hot_crossed"], ("ff", "bcs", "bcs", "wcs"), 105.0, 3.6, "of fast_hot_crossed"),
+    (["--corner", "ff", "--res", "typ", "--temp", "-40", "--vdd", "3.0"], ("ff", "typ", "bcs", "bcs"), -40.0,
+     3.0, "res typ as given"),
+], ids=["ff", "ss", "signoff_corner", "overrides"])
+def test_corner_name_brings_its_passives_and_says_so(argv, passives, temp, vdd, words, monkeypatch):
+    seen = caught_model(monkeypatch)
+    assert model.main(argv) == 0
+    assert seen["header"][:4] == passives
+    assert (seen["temp"], seen["vdd"]) == (temp, vdd)
+    assert words in seen["source"]
+    assert seen["where"].startswith(f"{argv[1]} (")
+
+
+def test_unwritable_out_folder_stops_with_one_line(tmp_path, capsys):
+    (tmp_path / "build").write_text("a file where the folder goes\n")
+    assert model.main(["--out", str(tmp_path / "build" / "model")]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("arnbg.model: cannot make --out ")
+    assert error.count("\n") == 1
+
+
+def test_missing_extracted_netlist_stops_with_one_line(tmp_path, monkeypatch, capsys):
+    (tmp_path / "design").mkdir()
+    for cell in model.deck.CELLS:
+        (tmp_path / "design" / f"{cell}.spice").write_text(f"* schematic {cell}\n")
+    monkeypatch.setattr(model.deck, "ROOT", tmp_path)
+    assert model.main(["--netlist", "extracted"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("arnbg.model: build/extracted/")
+    assert error.endswith("is missing, run make layout\n")
+    assert error.count("\n") == 1

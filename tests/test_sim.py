@@ -1,4 +1,6 @@
+import argparse
 import csv
+import shutil
 import sys
 from pathlib import Path
 
@@ -262,3 +264,114 @@ def test_sweep_tc_refuses_a_trim_code(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(ngspice, "run", no_run)
     assert sim.main(["--sweep-tc", "--trim", "32"]) == 1
     assert "leave out --trim" in capsys.readouterr().err
+
+
+# Corners
+
+def caught_run(monkeypatch, tmp_path):
+    """The arguments that would reach the settled run or the sweep, which do not run."""
+    seen = {}
+    monkeypatch.setattr(ngspice, "kit_folder", lambda: tmp_path)
+    monkeypatch.setattr(sim, "settled", lambda args: seen.update(vars(args)))
+    monkeypatch.setattr(sim, "sweep_tc", lambda args: seen.update(vars(args)))
+    return seen
+
+
+@pytest.mark.parametrize("argv, expected, words", [
+    (["--corner", "ss"], ("ss", "bcs", "wcs", "wcs", 27.0, 3.3, "schematic"), "passives of slow_cold"),
+    (["--corner", "ff", "--sweep-tc"], ("ff", "wcs", "bcs", "bcs", 27.0, 3.3, "schematic"), "passives of fast_hot"),
+    (["--corner", "fs"], ("fs", "typ", "typ", "typ", 27.0, 3.3, "schematic"), "typical passives"),
+    (["--corner", "slow_cold_crossed"], ("ss", "wcs", "wcs", "bcs", -40.0, 3.0, "schematic"),
+     "process and passives of slow_cold_crossed"),
+    (["--corner", "ss", "--res", "typ", "--cap", "typ", "--hbt", "bcs", "--temp", "105", "--vdd", "3.6",
+      "--netlist", "extracted"], ("ss", "typ", "typ", "bcs", 105.0, 3.6, "extracted"), "as given"),
+], ids=["ss", "ff", "fs", "signoff_corner", "overrides"])
+def test_corner_name_brings_its_passives_and_says_so(argv, expected, words, monkeypatch, tmp_path, capsys):
+    seen = caught_run(monkeypatch, tmp_path)
+    assert sim.main(argv) == 0
+    assert tuple(seen[key] for key in ("process", "res", "cap", "hbt", "temp", "vdd", "netlist")) == expected
+    assert words in capsys.readouterr().out
+
+
+# Settled point
+
+END = CASES / "settled_end.txt"
+TRANSIENT = "result 0.60012 0.00002 31.3 0.058"
+
+
+def settled_args(**given):
+    values = dict(corner="tt", process="tt", res="typ", cap="typ", hbt="typ", vdd=3.3, temp=27.0,
+                  netlist="schematic", trim=32)
+    values.update(given)
+    return argparse.Namespace(**values)
+
+
+def fake_settled_runs(monkeypatch, tmp_path, operating):
+    """Runs that write the case's transient end and answer with the given operating point."""
+    decks = {}
+
+    def run(folder, name, text):
+        decks[name] = text
+        if name == "settled":
+            shutil.copy(END, Path(folder) / "settled.raw")
+            return TRANSIENT, Path(folder) / "settled.log"
+        return operating, Path(folder) / "settled_op.log"
+
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    monkeypatch.setattr(sim, "header", lambda *args: "* header")
+    monkeypatch.setattr(sim, "run_deck", run)
+    return decks
+
+
+def test_settled_vref_is_the_operating_point_from_the_transients_end(monkeypatch, tmp_path, capsys):
+    decks = fake_settled_runs(monkeypatch, tmp_path, "result 0.60000 31.2 0.058")
+    sim.settled(settled_args())
+
+    out = capsys.readouterr().out
+    assert "VREF = 0.60000 V\n" in out
+    assert "IDD = 31.20 uA\n" in out
+    assert "-0.120 mV from the transient's end" in out
+
+    lines = decks["settled_op"].splitlines()
+    assert ".nodeset v(vref)=0.60012" in lines
+    assert ".nodeset v(xdut.b)=0.6127" in lines
+    assert ".nodeset v(xdut.b2)=0.5543" in lines
+    assert "#" not in decks["settled_op"]
+    assert "op" in lines
+    assert "vsup sup 0 dc 3.3" in lines
+
+
+@pytest.mark.parametrize("operating, words", [
+    ("result 0.5733 31.2 0.058", "VREF has not settled"),
+    ("result 0.60000 0.01 0.001", "core not running at the operating point"),
+    ("result 0.60000 31.2", "three values"),
+])
+def test_settled_point_far_from_the_transient_or_off_fails(operating, words, monkeypatch, tmp_path):
+    fake_settled_runs(monkeypatch, tmp_path, operating)
+    with pytest.raises(sim.SimError, match=words):
+        sim.settled(settled_args())
+
+
+def test_final_nodes_leave_out_device_internal_nodes():
+    assert sim.final_nodes(END) == {"vref": 0.60012, "xdut.b": 0.6127, "xdut.b2": 0.5543}
+
+
+def test_final_nodes_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(sim.SimError, match="cannot read the run's end state"):
+        sim.final_nodes(tmp_path / "settled.raw")
+
+
+# Output folder
+
+@pytest.mark.parametrize("argv", [[], ["--sweep-tc"]], ids=["sim", "sweep_tc"])
+def test_unwritable_run_folder_stops_with_one_line(argv, monkeypatch, tmp_path, capsys):
+    (tmp_path / "build").write_text("a file where the build folder goes\n")
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    monkeypatch.setattr(sim, "header", lambda *args: "* header")
+    monkeypatch.setattr(ngspice, "kit_folder", lambda: tmp_path)
+    monkeypatch.setattr(ngspice, "run", no_run)
+
+    assert sim.main(argv) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("sim: cannot make the run folder ")
+    assert error.count("\n") == 1

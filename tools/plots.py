@@ -7,9 +7,7 @@ import math
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -47,53 +45,15 @@ class PlotError(Exception):
 
 # Corners of the limits file
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-    hbt: str = "typ"
+Corner = reference.Corner
 
 
 def read_corners(path=LIMITS):
     """The [[corner]] tables of a limits file, in order, as {name: Corner}."""
     try:
-        with open(path, "rb") as handle:
-            tables = tomllib.load(handle).get("corner", [])
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PlotError(f"{path}: {error}") from None
-    if not tables:
-        raise PlotError(f"{path} has no [[corner]] table")
-
-    corners = {}
-    for table in tables:
-        name = table.get("name")
-        if not isinstance(name, str) or not name:
-            raise PlotError(f"{path}: a [[corner]] has no name")
-        if name in corners:
-            raise PlotError(f"{path}: corner {name} is given twice")
-        if table.get("process") not in sim.PROCESSES:
-            raise PlotError(f"{path}: corner {name} has process {table.get('process')!r}, "
-                            f"not one of {', '.join(sim.PROCESSES)}")
-        passives = {}
-        for key in ("res", "cap", "hbt"):
-            passives[key] = table.get(key, "typ")
-            if passives[key] not in sim.PASSIVES:
-                raise PlotError(f"{path}: corner {name} has {key} {passives[key]!r}, "
-                                f"not one of {', '.join(sim.PASSIVES)}")
-        numbers = {}
-        for key in ("vdd", "temp"):
-            value = table.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise PlotError(f"{path}: corner {name} has no number for {key}")
-            numbers[key] = float(value)
-        corners[name] = Corner(name, table["process"], numbers["vdd"], numbers["temp"], **passives)
-    return corners
+        return reference.read_corners(path)
+    except ValueError as error:
+        raise PlotError(str(error)) from None
 
 
 def pick(corners, name):

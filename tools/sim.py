@@ -4,6 +4,7 @@
 import argparse
 import csv
 import io
+import os
 import sys
 from pathlib import Path
 
@@ -12,12 +13,13 @@ sys.path.insert(0, str(ROOT))
 
 from arnbg import deck as reference, ngspice, sweep, trim  # noqa: E402
 from arnbg.measure import box_tc_ppm  # noqa: E402
+from arnbg.vgs import read_raw_last  # noqa: E402
 
-PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
-PASSIVES = ["typ", "bcs", "wcs"]
 NETLISTS = list(reference.NETLISTS)
 VDD_RANGE = (2.5, 3.6)
 TEMP_RANGE = (-55.0, 125.0)
+DEFAULT_VDD = 3.3
+DEFAULT_TEMP = 27.0
 
 TRIM_TEMP = 27.0
 SWEEP_TEMPS = (-40, 105, 5)
@@ -78,6 +80,17 @@ def run_name(args):
     return f"{args.corner}_res-{args.res}_cap-{args.cap}_hbt-{args.hbt}_{args.vdd:g}V_{args.netlist}"
 
 
+def output_folder(folder):
+    """Make a run folder, or stop with one line where it cannot be written."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise SimError(f"cannot make the run folder {folder}: {error.strerror}") from None
+    if not os.access(folder, os.W_OK):
+        raise SimError(f"cannot write to the run folder {folder}")
+    return folder
+
+
 def run_deck(folder, name, text):
     try:
         output = ngspice.run(folder, name, text)
@@ -88,7 +101,14 @@ def run_deck(folder, name, text):
 
 # Settled operating point at one code
 
+# At 120 us VREF still creeps by about 0.1 mV (tt and ss, 27 C, code 32), so the figures
+# come from an operating point that starts from every node's state at the transient's end.
+SETTLED_TOLERANCE_V = 1e-3
+RIPPLE_MAX_V = 1e-3
+
 SETTLED = """tran 20n 120u 115u
+set filetype=ascii
+write settled.raw
 meas tran vref_avg avg v(vref) from=115u to=120u
 meas tran vref_pp pp v(vref) from=115u to=120u
 meas tran idd_avg avg i(vsup) from=115u to=120u
@@ -101,13 +121,46 @@ echo result $&vref_avg $&vref_pp $&idd_ua $&dvbe_avg"""
 def settled_deck(args):
     supply = f"dc {args.vdd} pwl(0 0 10u {args.vdd})"
     return f"""arnbg at {args.corner}, {args.temp:g} C, {args.vdd:g} V, code {args.trim}
-{header(args.corner, args.res, args.cap, args.hbt, args.temp, args.netlist)}
+{header(args.process, args.res, args.cap, args.hbt, args.temp, args.netlist)}
 
 {reference.harness(supply, reference.code_pins(args.trim))}
 
 .control
 set num_threads=1
 {SETTLED}
+.endc
+.end
+"""
+
+
+def final_nodes(path):
+    """Every circuit node's voltage at the last point of a raw file; device-internal nodes are left out."""
+    try:
+        vectors = read_raw_last(path)
+    except (OSError, ValueError, KeyError) as error:
+        raise SimError(f"cannot read the run's end state: {error}") from None
+    nodes = {name[2:-1]: value for name, value in vectors.items()
+             if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if "vref" not in nodes:
+        raise SimError(f"{path}: no vref node")
+    return nodes
+
+
+def operating_deck(args, nodes):
+    """The operating point at the run's settings, every node set to where the transient ended."""
+    nodeset = "\n".join(f".nodeset v({node})={volts:.9g}" for node, volts in sorted(nodes.items()))
+    return f"""arnbg at {args.corner}, {args.temp:g} C, {args.vdd:g} V, code {args.trim}, from the transient's end
+{header(args.process, args.res, args.cap, args.hbt, args.temp, args.netlist)}
+
+{reference.harness(f"dc {args.vdd}", reference.code_pins(args.trim), nodeset)}
+
+.control
+set num_threads=1
+op
+let vref_op = v(vref)
+let idd_ua = -i(vsup) * 1e6
+let dvbe = v(xdut.b) - v(xdut.b2)
+echo result $&vref_op $&idd_ua $&dvbe
 .endc
 .end
 """
@@ -124,7 +177,7 @@ def line_values(text, key, log):
 
 
 def settled(args):
-    folder = ROOT / "build" / "sim" / f"{run_name(args)}_{args.temp:g}C_code{args.trim}"
+    folder = output_folder(ROOT / "build" / "sim" / f"{run_name(args)}_{args.temp:g}C_code{args.trim}")
     text, log = run_deck(folder, "settled", settled_deck(args))
     values = line_values(text, "result", log)
     if len(values) != 4:
@@ -132,10 +185,24 @@ def settled(args):
     vref, ripple, idd, running = values
     if running < sweep.RUNNING_MIN_V:
         raise SimError(f"core not running: {running * 1e3:.1f} mV across G2, VREF {vref:.4f} V")
-    if ripple > 1e-3:
+    if ripple > RIPPLE_MAX_V:
         raise SimError(f"VREF has not settled, {ripple * 1e3:.2f} mV peak to peak at the end")
+
+    nodes = final_nodes(folder / "settled.raw")
+    text, log = run_deck(folder, "settled_op", operating_deck(args, nodes))
+    values = line_values(text, "result", log)
+    if len(values) != 3:
+        raise SimError(f"{log}: expected three values on the result line")
+    vref, idd, running = values
+    if running < sweep.RUNNING_MIN_V:
+        raise SimError(f"{log}: core not running at the operating point, {running * 1e3:.1f} mV across G2")
+    drift = vref - nodes["vref"]
+    if abs(drift) > SETTLED_TOLERANCE_V:
+        raise SimError(f"{log}: VREF has not settled, the operating point is {drift * 1e3:+.2f} mV from "
+                       f"the transient's end, more than {SETTLED_TOLERANCE_V * 1e3:g} mV")
     print(f"VREF = {vref:.5f} V")
     print(f"IDD = {idd:.2f} uA")
+    print(f"operating point from the state at 120 us, {drift * 1e3:+.3f} mV from the transient's end")
 
 
 # Every code over temperature
@@ -301,16 +368,15 @@ def draw_sweep(points, path, run):
 
 
 def sweep_tc(args):
-    folder = ROOT / "build" / "sweep-tc" / run_name(args)
-    text = sweep_deck(args.corner, args.res, args.cap, args.hbt, args.vdd, args.netlist)
+    folder = output_folder(ROOT / "build" / "sweep-tc" / run_name(args))
+    text = sweep_deck(args.process, args.res, args.cap, args.hbt, args.vdd, args.netlist)
     output, log = run_deck(folder, "sweep_tc", text)
     points = sweep_points(output, log)
 
     table = folder / "sweep_tc.csv"
     write_csv(table, points)
     picture = folder / "sweep_tc.png"
-    draw_sweep(points, picture, f"make sweep-tc, {netlist_label(args.netlist)}, {args.corner} "
-               f"(res {args.res}, cap {args.cap}, hbt {args.hbt}), {args.vdd:g} V")
+    draw_sweep(points, picture, f"make sweep-tc, {netlist_label(args.netlist)}, {args.label}, {args.vdd:g} V")
 
     print("code  vref_27c_v  box_tc_ppm")
     for code, (vref, tc) in summary(points).items():
@@ -322,14 +388,21 @@ def sweep_tc(args):
 
 
 def main(argv=None):
+    try:
+        corners = reference.corner_names()
+    except ValueError as error:
+        print(f"sim: {error}", file=sys.stderr)
+        return 1
+
     parser = argparse.ArgumentParser(prog="sim.py", description=__doc__, allow_abbrev=False)
-    parser.add_argument("--corner", default="tt", choices=PROCESSES, help="MOS process corner")
-    parser.add_argument("--temp", default="27", help="temperature in C")
-    parser.add_argument("--vdd", default="3.3", help="supply in V")
+    parser.add_argument("--corner", default="tt", choices=corners,
+                        help="MOS corner, with the passives the sign-off pairs with it, or a sign-off corner")
+    parser.add_argument("--temp", help="temperature in C (default: the sign-off corner's, or 27)")
+    parser.add_argument("--vdd", help="supply in V (default: the sign-off corner's, or 3.3)")
     parser.add_argument("--trim", help="trim code, 0 to 63 (default 32); the TC sweep runs every code")
-    parser.add_argument("--res", default="typ", choices=PASSIVES, help="rppd and rhigh corner")
-    parser.add_argument("--cap", default="typ", choices=PASSIVES, help="capacitor corner")
-    parser.add_argument("--hbt", default="typ", choices=PASSIVES, help="npn13G2 corner")
+    parser.add_argument("--res", choices=reference.PASSIVES, help="rppd and rhigh corner, in place of the corner's")
+    parser.add_argument("--cap", choices=reference.PASSIVES, help="capacitor corner, in place of the corner's")
+    parser.add_argument("--hbt", choices=reference.PASSIVES, help="npn13G2 corner, in place of the corner's")
     parser.add_argument("--netlist", default="schematic", choices=NETLISTS,
                         help="drawn cells from their schematics or from build/extracted")
     parser.add_argument("--sweep-tc", action="store_true", help="every code from -40 to 105 C instead")
@@ -337,26 +410,38 @@ def main(argv=None):
 
     try:
         ngspice.kit_folder()
-        args.temp = number(args.temp, "temperature", *TEMP_RANGE)
-        args.vdd = number(args.vdd, "supply", *VDD_RANGE)
+        try:
+            corner, source = reference.pick_corner(args.corner, args.res, args.cap, args.hbt)
+        except ValueError as error:
+            raise SimError(str(error)) from None
+        args.process, args.res, args.cap, args.hbt = corner.process, corner.res, corner.cap, corner.hbt
+        args.label = reference.corner_label(corner)
+        temp = DEFAULT_TEMP if corner.temp is None else corner.temp
+        vdd = DEFAULT_VDD if corner.vdd is None else corner.vdd
+        args.temp = number(temp if args.temp is None else args.temp, "temperature", *TEMP_RANGE)
+        args.vdd = number(vdd if args.vdd is None else args.vdd, "supply", *VDD_RANGE)
         if args.sweep_tc:
             if args.trim is not None:
                 raise SimError("--sweep-tc runs every trim code, leave out --trim")
-            print(f"arnbg at {args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), "
-                  f"{args.vdd:g} V, {netlist_label(args.netlist)}, codes 0 to 63")
+            print(f"arnbg at {args.label}, {args.vdd:g} V, {netlist_label(args.netlist)}, codes 0 to 63")
+            print(source)
             sweep_tc(args)
         else:
             try:
                 args.trim = trim.check_code(int(args.trim or trim.NOMINAL_CODE))
             except ValueError:
                 raise SimError(f"trim code {args.trim!r} is not an integer from 0 to 63") from None
-            print(f"arnbg at {args.corner} (res {args.res}, cap {args.cap}, hbt {args.hbt}), "
-                  f"{args.vdd:g} V, {netlist_label(args.netlist)}, "
+            print(f"arnbg at {args.label}, {args.vdd:g} V, {netlist_label(args.netlist)}, "
                   f"code {args.trim} (trim[5:0] = {trim.trim_bits(args.trim)})")
+            print(source)
             print(f"temperature {args.temp:g} C")
             settled(args)
     except (SimError, ngspice.NgspiceError) as error:
         print(f"sim: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"sim: {where}{error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 
