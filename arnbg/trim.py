@@ -180,6 +180,24 @@ def choose_code(readings, temp_c=27.0):
     return TrimResult(code, trim_bits(code), residual_mv, vc_v, vp_v)
 
 
+def check_reach(result, temp_c=27.0):
+    """Refuse a result whose code still leaves the target more than one trim step away.
+
+    Such readings lie beyond the trim range, or are not in volts. The benches keep the
+    nearest code, so only the command line refuses them.
+    """
+    vrefs = model_vref(g_table(), temp_c, result.vc_v, result.vp_v)
+    steps = np.abs(np.diff(vrefs))
+    step = float(max(steps[max(result.code - 1, 0)], steps[min(result.code, CODE_COUNT - 2)]))
+    error = float(vrefs[result.code]) - target(temp_c)
+    if not abs(error) <= step:
+        side = "above" if error > 0 else "below"
+        raise ValueError(f"no code brings VREF to {target(temp_c):.4f} V from these readings, the nearest "
+                         f"(code {result.code}) leaves it at {vrefs[result.code]:.4f} V, more than a trim step "
+                         f"({step * 1e3:.2f} mV) {side}. Readings are in volts.")
+    return result
+
+
 def production_trim(read, temp_c=27.0, checks=2):
     """The production procedure: readings at codes 32 and 0, then a check at the chosen code.
 
@@ -235,7 +253,7 @@ def main(argv=None):
             if len(codes) != len(vrefs):
                 raise ValueError(f"{len(vrefs)} --vref but {len(codes)} --code, the counts must match")
         temp_c = check_number(args.temp, "--temp")
-        result = choose_code(zip(codes, vrefs), temp_c)
+        result = check_reach(choose_code(zip(codes, vrefs), temp_c), temp_c)
     except ValueError as error:
         parser.error(str(error))
 

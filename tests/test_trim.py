@@ -146,6 +146,31 @@ def test_cli_prints_the_api_result():
     assert float(values["vp_v"]) == pytest.approx(trim.DESIGN.vp_v)
 
 
+@pytest.mark.parametrize("args", [
+    ["--vref", "612.7", "--temp", "27"],
+    ["--code", "32", "--vref", "612.7", "--code", "0", "--vref", "544.5"],
+    ["--vref", "0.67"],
+    ["--vref", "0.52"],
+], ids=["millivolts", "millivolts_two_codes", "above_code_0", "below_code_63"])
+def test_cli_refuses_a_reading_no_code_can_trim(args):
+    done = run_cli(*args)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "no code brings VREF to 0.6000 V" in done.stderr
+    assert "Readings are in volts" in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("code", [0, 63])
+def test_part_that_an_end_code_trims_is_kept(code):
+    vref = part_vref(code, 27.0, trim.DESIGN.vp_v)
+    step = abs(part_vref(32, 27.0, trim.DESIGN.vp_v) - part_vref(33, 27.0, trim.DESIGN.vp_v))
+    offset = trim.target(27.0) - vref + (0.6 * step if code == 0 else -0.6 * step)
+    reading = part_vref(32, 27.0, trim.DESIGN.vp_v) + offset
+    result = trim.check_reach(trim.choose_code([(32, reading)], 27.0), 27.0)
+    assert result.code == code
+
+
 # Bad input
 
 @pytest.mark.parametrize("args", [
