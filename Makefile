@@ -1,13 +1,12 @@
 # arnbg: curvature-corrected 0.600 V reference on IHP SG13G2
 
+# CORNER is a MOS corner (tt, ss, ff, sf, fs) or a sign-off corner (slow_cold and so on).
+# TEMP, VDD, RES, CAP, HBT and NETLIST reach the tools only when given, so that the
+# corner's own temperature, supply and passives stand otherwise.
 CORNER ?= tt
-TEMP ?= 27
-VDD ?= 3.3
 TRIM ?= 32
-RES ?= typ
-CAP ?= typ
-HBT ?= typ
-NETLIST ?= schematic
+GIVEN = $(strip $(if $(VDD),--vdd $(VDD)) $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP)) \
+	$(if $(HBT),--hbt $(HBT)) $(if $(NETLIST),--netlist $(NETLIST)))
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
@@ -18,6 +17,10 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VERDICTS := build/verdicts
+
+# An output folder that cannot be written stops a target with one line, before it runs anything
+writable = mkdir -p $(1) 2>/dev/null && test -w $(1) || { echo "cannot write to $(1)" >&2; exit 1; }
 
 .PHONY: all setup sim sweep-tc plots test pytest signoff crossings gds layout picture clean
 
@@ -33,12 +36,11 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 sim: setup
-	$(PYTHON) tools/sim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --trim $(TRIM)
+	$(PYTHON) tools/sim.py --corner $(CORNER) --trim $(TRIM) $(strip $(if $(TEMP),--temp $(TEMP)) $(GIVEN))
 
 # Every trim code from -40 to 105 C in one run, into build/sweep-tc/
 sweep-tc: setup
-	$(PYTHON) tools/sim.py --corner $(CORNER) --vdd $(VDD) --res $(RES) --cap $(CAP) --hbt $(HBT) \
-		--netlist $(NETLIST) --sweep-tc
+	$(PYTHON) tools/sim.py --corner $(CORNER) $(GIVEN) --sweep-tc
 
 # Datasheet plots into doc/plots/, their runs and data in build/plots/. The noise plot
 # reads the noise bench's table, from its own run at tt unless NOISE=FILE names another;
@@ -57,11 +59,31 @@ test: pytest layout signoff
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-# signoff must be on PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+# signoff must be on PATH. Every configuration runs, and then the last line of each, its
+# verdict, is repeated below the others. Only SIGNOFF PASS is signed off. SIGNOFF OPEN has
+# all that failed in signoff/pending and lets make go on; any other last line or a non-zero
+# exit fails the target. The logs stay in build/verdicts/.
 signoff: setup
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@set -e; for config in $(CONFIGS); do echo "== $$config"; signoff run $$config; done
+	@$(call writable,$(VERDICTS))
+	@for config in $(CONFIGS); do \
+		log=$(VERDICTS)/$$(basename $$config .toml); \
+		echo "== $$config"; \
+		{ signoff run $$config 2>&1; echo $$? >$$log.exit; } | tee $$log.log; \
+	done; \
+	echo "== verdicts"; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+		log=$(VERDICTS)/$$(basename $$config .toml); \
+		verdict=$$(tail -n 1 $$log.log); \
+		echo "$$config: $$verdict"; \
+		case "$$(cat $$log.exit) $$verdict" in \
+			"0 SIGNOFF PASS "*|"0 SIGNOFF OPEN "*) ;; \
+			*) failed=1 ;; \
+		esac; \
+	done; \
+	test $$failed = 0
 
 # Each block's shortest bench at every MOS corner with the passives crossed, both
 # temperature ends and both supply ends. Outside CI; the tables land in build/crossings/.
@@ -78,10 +100,11 @@ crossings: setup
 # measurements, and LVS with extraction. PYTHON_EXE must hold the klayout module.
 gds:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@$(call writable,build/gds)
 	$(PYTHON_EXE) layout/core.py --out build/gds
 
 layout: setup gds
-	@mkdir -p build/drc
+	@$(call writable,build/drc)
 	@set -e; for cell in $(LAYOUT_CELLS); do \
 		$(PYTHON_EXE) $(KIT_DRC) --path=build/gds/$$cell.gds --topcell=$$cell --run_dir=build/drc/$$cell \
 			--mp=1 --density_thr=1 --no_density >build/drc/$$cell.log 2>&1 \
