@@ -118,32 +118,64 @@ compensation capacitor sits and the start-up injects), and the start-up gained b
 
 ## Set-up
 
-The machine needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11, a Python
-with the klayout module in `PYTHON_EXE` (default `/opt/eda/bin/python3`) for the layout and
-the kit's DRC, and `signoff`, the sign-off command that this project needs and does not
-contain. On a fresh machine these two commands do all the set-up:
+The machine needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with its
+venv module, a Python with the klayout module in `PYTHON_EXE` (default `/opt/eda/bin/python3`)
+for the layout and the kit's DRC, and `signoff`, the sign-off command that this project needs
+and does not contain. On a fresh machine these two commands do all the set-up:
 
 ```
-make sim          # Python environment, then the whole reference at tt, 27 C, 3.3 V, code 32
+make sim          # Python environment in build/venv, then the whole reference at tt, 27 C, 3.3 V, code 32
 make test         # pytest, make layout, then signoff run on every configuration in signoff/
 ```
 
-Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that
-everything that failed is in `signoff/pending`, and `SIGNOFF FAIL` means that something
-else failed.
+The `python -m` commands below need that environment. `make setup` builds it alone, and
+activating it puts its Python first on the shell's PATH:
+
+```
+make setup
+. build/venv/bin/activate
+python -m arnbg.trim --vref 0.6127 --temp 27
+```
+
+`make test` runs every configuration, even after one has failed, and ends with the verdict of
+each (the last line of its run, whose log stays in `build/verdicts/`). Only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is in `signoff/pending`, and
+`make test` passes with it. Any other verdict, or a run that ends without one, fails
+`make test`.
 
 ## Use
 
 ```
-make sim CORNER=ss TEMP=-40            # settled VREF and supply current (VDD=3.3 TRIM=32 by default)
-make sim CORNER=ff TEMP=105 VDD=3.6 TRIM=40
+make sim CORNER=ss TEMP=-40            # settled VREF and supply current (TRIM=32 by default)
+make sim CORNER=fast_hot_crossed TRIM=40
 make sweep-tc CORNER=tt               # every code from -40 to 105 C, table and PNG in build/sweep-tc/
-make sweep-tc CORNER=ss RES=bcs HBT=wcs VDD=3.0 NETLIST=extracted
+make sweep-tc CORNER=ss RES=typ NETLIST=extracted
 python -m arnbg.model --corner ff      # the model's TC and noise from block simulations
 make plots                             # the datasheet's plots into doc/plots/
 python -m arnbg.trim --vref 0.6127 --temp 27
 python -m arnbg.trim --code 32 --vref 0.6127 --code 0 --vref 0.5445
 ```
+
+`CORNER` (and the model's `--corner`) is a MOS corner or one of the sign-off's corners under
+Results. A MOS corner runs at 27 C and 3.3 V with the passives that the sign-off pairs with
+it, so ss takes those of slow_cold and ff those of fast_hot, while tt, sf and fs run typical
+passives. A sign-off corner brings its own supply, temperature and passives. `TEMP`, `VDD`,
+`RES`, `CAP`, `HBT` and `NETLIST` override what the corner brings, and each run prints where
+its passives came from. For example (`make sim CORNER=ss`, schematic):
+
+```
+arnbg at ss (res bcs, cap wcs, hbt wcs), 3.3 V, schematic, code 32 (trim[5:0] = 100000)
+passives of slow_cold in signoff/arnbg.limits.toml
+temperature 27 C
+VREF = 0.60555 V
+IDD = 35.01 uA
+operating point from the state at 120 us, -0.105 mV from the transient's end
+```
+
+`make sim` ramps the supply in 10 us and runs to 120 us, where VREF is still creeping by a
+tenth of a millivolt, and then solves the operating point starting from every node's voltage
+at the transient's end. VREF and IDD are read at that operating point. A core that is off there, or
+an operating point more than 1 mV from the transient's end, stops the run with an error.
 
 `arnbg.trim` fits VREF = Vc + Vp g + Vq g^2 to one or more readings taken at one
 temperature, where g is G2 at the code relative to code 32 from the leg table in
@@ -151,7 +183,9 @@ temperature, where g is G2 at the code relative to code 32 from the leg table in
 at its own temperature. It prints the code in decimal and as trim[5:0] (bit 5 first), and
 the residual it predicts. With one reading Vp keeps its design value; production takes codes
 32 and 0 and checks the chosen code. The leg table is written by `tools/leg_table.py` from
-ngspice.
+ngspice. Readings are in volts. Readings that leave VREF more than one trim step from 0.600 V
+at the nearest code (a part outside the trim range, or millivolts typed as volts) are refused
+with an error and exit status 2.
 
 `make layout` draws arnbg_qarray, arnbg_rnet and arnbg_squarer from the kit's PCells
 (`layout/core.py`, klayout.db) into `build/gds/`, runs the kit's DRC on each on one thread,
