@@ -203,20 +203,33 @@ def draw_rnet(layout, schematic):
             raise SystemExit(f"{schematic}: no resistor {prefix}")
         return units
 
-    # R1A and R1B take turns, so a gradient along the row falls on both alike
-    r1a, r1b = chain("xr1a"), chain("xr1b")
-    order = ["dummy_a"] + [name for pair in zip(r1a, r1b) for name in pair] + ["dummy_b"]
-    order += chain("xr3") + chain("xr2f") + chain("xr2s0") + chain("xr2s1") + chain("xr2s2")
-    order += chain("xr2l5") + chain("xr2l4") + chain("xr2l3") + ["dummy_c"]
-    dummy_length = {"dummy_a": resistors[r1a[0]][2], "dummy_b": resistors[r1b[0]][2],
-                    "dummy_c": resistors[chain("xr2l3")[0]][2]}
+    # Common-centroid row: the half below runs from the outside in and is mirrored, so
+    # R1A, R1B, R3 and each switched leg share the row's centre. R1A and R1B stand as
+    # ABBA around R3 in each half. The always-on leg and its three short segments have
+    # one unit each and fill the middle, which puts the leg half a pitch off the centre.
+    half = ["xr2l3", "xr2l4", "xr2l3", "xr2l5", "xr2l3", "xr2l4", "xr2l3",
+            "xr1a", "xr1b", "xr3", "xr1b", "xr1a"]
+    middle = ["xr2s1", "xr2s0", "xr2f", "xr2s2"]
+    groups = half + middle + half[::-1]
+    for prefix in dict.fromkeys(groups):
+        if len(chain(prefix)) != groups.count(prefix):
+            raise SystemExit(f"{schematic}: {prefix} has {len(chain(prefix))} units, "
+                             f"the row has {groups.count(prefix)} places")
+    units = {prefix: iter(chain(prefix)) for prefix in groups}
+    order = ["dummy_a"] + [next(units[prefix]) for prefix in groups] + ["dummy_b"]
+    unplaced = set(resistors) - set(order)
+    if unplaced:
+        raise SystemExit(f"{schematic}: no place in the row for {', '.join(sorted(unplaced))}")
+    dummy_length = {"dummy_a": resistors[order[1]][2], "dummy_b": resistors[order[-2]][2]}
 
-    # Every unit stands on y = 0. A unit keeps the side that its first node already
-    # has, so a chain with an even count of units starts and ends at the bottom.
+    # Every unit stands on y = 0. Units are visited in netlist order, whatever their
+    # place, and a unit keeps the side that its first node already has, so a chain
+    # with an even count of units starts and ends at the bottom.
+    place = {name: index for index, name in enumerate(order)}
     side = {}
     tallest = 0.0
-    for index, name in enumerate(order):
-        x = index * RES_PITCH
+    for name in ["dummy_a", "dummy_b", *resistors]:
+        x = place[name] * RES_PITCH
         if name.startswith("dummy"):
             length, low, high = dummy_length[name], "vss", "vss"
         else:
