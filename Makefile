@@ -85,15 +85,19 @@ signoff: setup
 	done; \
 	test $$failed = 0
 
-# Each block's shortest bench at every MOS corner with the passives crossed, both
-# temperature ends and both supply ends. Outside CI; the tables land in build/crossings/.
+# Each block's shortest bench at every MOS corner against all four pairings of rppd
+# and npn corners and both capacitor corners (tools/crossings.py writes the list),
+# both temperature ends and both supply ends, the loop and supply-rejection benches
+# at codes 0, 32 and 63 too. Outside CI; the tables land in build/crossings/.
 CROSSINGS := $(shell sed -n 's/^name = "\(x_[a-z_]*\)"/\1/p' tools/crossings.toml | paste -sd,)
 
 crossings: setup
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@$(call writable,build/crossings)
 	@set -e; for bench in squarer loop psrr vref startup; do \
+		case $$bench in loop|psrr) codes="--at code=0,32,63";; *) codes="";; esac; \
 		signoff sim tools/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
-			--at temp=-40,105 --at vdd=3.0,3.6 --out build/crossings/$$bench; \
+			--at temp=-40,105 --at vdd=3.0,3.6 $$codes --out build/crossings/$$bench; \
 	done
 
 # Core GDS from the kit's PCells, then the kit's DRC on one thread, our own rule

@@ -17,11 +17,11 @@ xsq vdd 0 ib iin i2b isq arnbg_squarer
 
 * load, a copy of the next stage's input diode
 vmeas isq isql 0
-xnl_1 isql isql 0 0 sg13_hv_nmos w=2u l=10u
-xnl_2 isql isql 0 0 sg13_hv_nmos w=2u l=10u
-xnl_3 isql isql 0 0 sg13_hv_nmos w=2u l=10u
-xnl_4 isql isql 0 0 sg13_hv_nmos w=2u l=10u
-xnl_5 isql isql 0 0 sg13_hv_nmos w=2u l=10u
+xnl_1 isql isql 0 0 sg13_hv_nmos w=10u l=10u
+xnl_2 isql isql 0 0 sg13_hv_nmos w=10u l=10u
+xnl_3 isql isql 0 0 sg13_hv_nmos w=10u l=10u
+xnl_4 isql isql 0 0 sg13_hv_nmos w=10u l=10u
+xnl_5 isql isql 0 0 sg13_hv_nmos w=10u l=10u
 
 .control
 set num_threads=1

@@ -35,11 +35,18 @@ xnc vg vcn y vss sg13_hv_nmos w=4u l=1u
 * Dominant pole at o1, to vss. The second stage drives the master's 1/gm and
 * has a gain near one, so a Miller capacitor would add no pole splitting. Tied
 * to vg it would couple supply ripple into o1, and tied to y it feeds o1
-* forward into vg and cost 100 degrees of phase. Sized for 49 degrees at
-* fast_hot, -40 C (loop bench); at 125u that point had 43 degrees, and at
-* 160u the slower loop took the start-up to 21.7 us at slow_cold_crossed,
-* 105 C, 3.0 V.
-xcc o1 vss cap_cmim w=140u l=140u
+* forward into vg and cost 100 degrees of phase. 29 pF as four units, because
+* one MIM device may not exceed 5625 um2.
+* Without xrz the loop had 43 degrees and 9.3 dB at code 0 (ff, rppd wcs, cap
+* bcs, npn wcs, -40 C, 3.6 V), where low G2 raises the gain at node b. The
+* 23 kohm zero (about 230 kHz) sits above the 80 kHz crossover: 20u gave 46.7
+* degrees there, 90u 57.4 degrees and 13.2 dB, and 120u 60.9 degrees but
+* 12.3 dB as the gain margin fell again.
+xrz o1 oz vss rppd w=1u l=90u
+xcc1 oz vss cap_cmim w=70u l=70u
+xcc2 oz vss cap_cmim w=70u l=70u
+xcc3 oz vss cap_cmim w=70u l=70u
+xcc4 oz vss cap_cmim w=70u l=70u
 
 * wire loads
 xwo1 o1 vss cparasitic c=10f

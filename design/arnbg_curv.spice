@@ -29,13 +29,16 @@ xnlow_4 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
 
 * Weight k = 1/5 on Isq, five diode units to one output unit. The sweep at
 * tt put the curvature to zero near k = 0.2 (k = 1/7 left -80 nV/C2, k = 1/4
-* gave +67 nV/C2).
-xnk_1 isq isq vss vss sg13_hv_nmos w=2u l=10u
-xnk_2 isq isq vss vss sg13_hv_nmos w=2u l=10u
-xnk_3 isq isq vss vss sg13_hv_nmos w=2u l=10u
-xnk_4 isq isq vss vss sg13_hv_nmos w=2u l=10u
-xnk_5 isq isq vss vss sg13_hv_nmos w=2u l=10u
-xnkout pk isq vss vss sg13_hv_nmos w=2u l=10u
+* gave +67 nV/C2). The units are wide so that isq sits low: at 2u the diode
+* held isq at 0.70 V, which left the squarer's xpb 0.15 V source-drain and in
+* triode at code 63, ss, rppd bcs, 105 C, 3.0 V, and PSRR at 10 kHz fell to
+* 45.1 dB there. At 10u isq is 0.55 V and PSRR is 58.5 dB.
+xnk_1 isq isq vss vss sg13_hv_nmos w=10u l=10u
+xnk_2 isq isq vss vss sg13_hv_nmos w=10u l=10u
+xnk_3 isq isq vss vss sg13_hv_nmos w=10u l=10u
+xnk_4 isq isq vss vss sg13_hv_nmos w=10u l=10u
+xnk_5 isq isq vss vss sg13_hv_nmos w=10u l=10u
+xnkout pk isq vss vss sg13_hv_nmos w=10u l=10u
 
 * k Isq into vref, 55 to 157 nA over the box, weak inversion is fine here
 xpk pk pk vdd vdd sg13_hv_pmos w=2u l=10u

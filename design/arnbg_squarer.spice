@@ -7,22 +7,30 @@
 * (3u by 20u) gives n2 more headroom but took the law error at ff and 105 C
 * from 1.0 % to 1.4 % of 2IB.
 
-* ib termination and loop bias IB, 3 of 4 units. n2 hangs two PMOS drops
-* below vdd and falls to 0.16 V at ss, rppd bcs, 105 C, 3.0 V, so the sinks
-* are wide for weak inversion (0.15 V to saturate there) and long to hold
-* their ratio while n2 swings up to 1.18 V at 3.6 V. xnbias keeps only 7 mV
-* of saturation margin at that one point, which sets PSRR there (45.8 dB).
+* ib termination and loop bias IB, 3 of 4 units. The sinks are wide for weak
+* inversion (0.15 V to saturate at 105 C) and long to hold their ratio. They
+* sink from nd, which the follower keeps 0.42 V to 0.80 V above n2.
 xnib_1 ib ib vss vss sg13_hv_nmos w=40u l=30u
 xnib_2 ib ib vss vss sg13_hv_nmos w=40u l=30u
 xnib_3 ib ib vss vss sg13_hv_nmos w=40u l=30u
 xnib_4 ib ib vss vss sg13_hv_nmos w=40u l=30u
-xnbias_1 n2 ib vss vss sg13_hv_nmos w=40u l=30u
-xnbias_2 n2 ib vss vss sg13_hv_nmos w=40u l=30u
-xnbias_3 n2 ib vss vss sg13_hv_nmos w=40u l=30u
+xnbias_1 nd ib vss vss sg13_hv_nmos w=40u l=30u
+xnbias_2 nd ib vss vss sg13_hv_nmos w=40u l=30u
+xnbias_3 nd ib vss vss sg13_hv_nmos w=40u l=30u
+
+* n2 hangs two PMOS drops below vdd and falls to 0.16 V at ss, 105 C, 3.0 V.
+* With xpd diode-connected the sinks sat on n2 with 7 mV of saturation
+* margin there, and the supply reached IB through them (PSRR 45.8 dB at 10
+* kHz, 37.7 dB at code 63). Now xnf drives n2 from xpd's drain, so the sinks
+* keep 0.43 V of margin, and xpd stays 0.13 V in saturation at ff, -40 C,
+* 3.6 V. xnfs biases the follower at a quarter unit, 65 nA. Its current
+* comes from vdd, not from xpd, so it needs no margin of its own.
+xnf vdd nd n2 vss sg13_hv_nmos w=40u l=2u
+xnfs n2 ib vss vss sg13_hv_nmos w=10u l=30u
 
 * reference side, Pc and Pd at IB
 xpc n1 n1 vdd vdd sg13_hv_pmos w=3u l=24u
-xpd n2 n2 n1 n1 sg13_hv_pmos w=3u l=24u
+xpd nd n2 n1 n1 sg13_hv_pmos w=3u l=24u
 
 * input side, Pa at I1 and Pb at I2 = I1 - Iin
 xpa iin iin vdd vdd sg13_hv_pmos w=3u l=24u
@@ -34,17 +42,18 @@ xpb isq n2 iin iin sg13_hv_pmos w=3u l=24u
 xpcopy ncopy iin vdd vdd sg13_hv_pmos w=3u l=24u
 xpcas isq n2 ncopy ncopy sg13_hv_pmos w=20u l=2u
 
-* i2b termination and 2IB sink, 3 of 4 units. The sink's drain (isq, 0.55 V
-* to 0.73 V) sits below its diode (0.68 V to 0.90 V); at l=60u the law error
-* moved by less than 0.01 %, so the length stays at 40u. The sink units are
-* 0.19 % wider than the diode's, which centres the law error over Iin from
-* 1.2IB to 3.2IB: the loop itself bows up by 0.8 % of 2IB across that range.
+* i2b termination and 2IB sink, 3 of 4 units. The sink's drain (isq, 0.45 V
+* to 0.60 V with the wide k diodes) sits below its diode; at l=60u the law
+* error moved by less than 0.01 %, so the length stays at 40u. The sink units
+* are 0.56 % wider than the diode's, which centres the law error over Iin
+* from 1.2IB to 3.2IB (0.66 % at worst over the locked corners, -40 to
+* 105 C, 3.0 and 3.6 V; 8.0u gave 1.17 % and 8.075u 1.05 %).
 xni2b_1 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
 xni2b_2 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
 xni2b_3 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
 xni2b_4 i2b i2b vss vss sg13_hv_nmos w=8u l=40u
-xnsink_1 isq i2b vss vss sg13_hv_nmos w=8.015u l=40u
-xnsink_2 isq i2b vss vss sg13_hv_nmos w=8.015u l=40u
-xnsink_3 isq i2b vss vss sg13_hv_nmos w=8.015u l=40u
+xnsink_1 isq i2b vss vss sg13_hv_nmos w=8.045u l=40u
+xnsink_2 isq i2b vss vss sg13_hv_nmos w=8.045u l=40u
+xnsink_3 isq i2b vss vss sg13_hv_nmos w=8.045u l=40u
 
 .ends arnbg_squarer

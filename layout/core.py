@@ -343,7 +343,8 @@ def draw_mos(block, device, x, y, row):
 def draw_squarer(layout, schematic):
     block = Block(layout, "arnbg_squarer")
     groups = read_mos(schematic)
-    for name in ("xnib", "xnbias", "xni2b", "xnsink", "xpa", "xpb", "xpc", "xpd", "xpcopy", "xpcas"):
+    for name in ("xnib", "xnbias", "xni2b", "xnsink", "xpa", "xpb", "xpc", "xpd", "xpcopy", "xpcas",
+                 "xnf", "xnfs"):
         if name not in groups:
             raise SystemExit(f"{schematic}: no device {name}")
 
@@ -355,6 +356,7 @@ def draw_squarer(layout, schematic):
         groups["xpa"] + groups["xpc"],
         groups["xpd"] + groups["xpb"],
         groups["xpcopy"] + groups["xpcas"],
+        groups["xnf"] + groups["xnfs"],
     ]
 
     channels = {}

@@ -116,6 +116,11 @@ def test_settle_us_rejects_garbled_file(tmp_path, edit):
         startup.settle_us(path)
 
 
+def test_peak_is_the_highest_output_of_the_run(tmp_path):
+    path = write_run(tmp_path / "startup.txt", *corners([0, 10, 12, 20, 40], [0, 0.3, 0.91, 0.6, 0.6]))
+    assert startup.figures(path)[1] == pytest.approx(0.91, abs=1e-9)
+
+
 def test_settle_us_rejects_missing_file(tmp_path):
     with pytest.raises(OSError):
         startup.settle_us(tmp_path / "startup.txt")
@@ -127,7 +132,9 @@ def test_main_prints_settle_time(tmp_path, capsys):
     shutil.copy(CASES / "startup_overshoot.txt", tmp_path / "startup.txt")
 
     assert startup.main([str(tmp_path)]) == 0
-    assert "settle_us = 9.200" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "settle_us = 9.200" in out
+    assert "peak_v = 0.66" in out
 
 
 def test_main_reads_signoff_dir(tmp_path, capsys, monkeypatch):
