@@ -88,7 +88,9 @@ signoff: setup
 # Each block's shortest bench at every MOS corner against all four pairings of rppd
 # and npn corners and both capacitor corners (tools/crossings.py writes the list),
 # both temperature ends and both supply ends, the loop and supply-rejection benches
-# at codes 0, 32 and 63 too. Outside CI; the tables land in build/crossings/.
+# at codes 0, 32 and 63 too. Outside CI; the tables land in build/crossings/. JOBS
+# ngspice runs go at once, one thread each.
+JOBS ?= 4
 CROSSINGS := $(shell sed -n 's/^name = "\(x_[a-z_]*\)"/\1/p' tools/crossings.toml | paste -sd,)
 
 crossings: setup
@@ -97,7 +99,7 @@ crossings: setup
 	@set -e; for bench in squarer loop psrr vref startup; do \
 		case $$bench in loop|psrr) codes="--at code=0,32,63";; *) codes="";; esac; \
 		signoff sim tools/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
-			--at temp=-40,105 --at vdd=3.0,3.6 $$codes --out build/crossings/$$bench; \
+			--at temp=-40,105 --at vdd=3.0,3.6 $$codes -j $(JOBS) --out build/crossings/$$bench; \
 	done
 
 # Core GDS from the kit's PCells, then the kit's DRC on one thread, our own rule

@@ -15,13 +15,15 @@ xs vdd vss vg sense b o1 ib arnbg_startup
 xsq vdd vss ib iin i2b isq arnbg_squarer
 xc vdd vss vg a iin isq vref arnbg_curv
 
-* Output filter, 20 pF in four units (5625 um2 per MIM device at most). Above
+* Output filter, 15 pF in three units (5625 um2 per MIM device at most). Above
 * the loop's crossover the mirror and k Isq carry supply ripple straight into
 * R3, and with the 2 pF load alone PSRR fell to 29.7 dB near 500 kHz (tt,
-* rppd wcs, npn wcs, -40 C, 3.0 V, code 63). The pole with R3 sits near
-* 50 kHz. It lengthens the start-up by the output's own time constant, 3 us.
+* rppd wcs, npn wcs, -40 C, 3.0 V, code 63). The output needs 4.6 time
+* constants of R3 and the filter to settle to 1 %, so at 20 pF the start-up
+* took 21.5 us at slow_cold_crossed, 105 C, 3.0 V; at
+* 15 pF 18.0 us, with a least PSRR of 40.2 dB (fast_hot, -40 C, 3.0 V,
+* code 63).
 xcf_1 vref vss cap_cmim w=58u l=58u
 xcf_2 vref vss cap_cmim w=58u l=58u
 xcf_3 vref vss cap_cmim w=58u l=58u
-xcf_4 vref vss cap_cmim w=58u l=58u
 .ends arnbg

@@ -1,14 +1,14 @@
 * arnbg_amp: two-stage error amplifier, PMOS input pair
 .subckt arnbg_amp vdd vss inp inn vg tail vcn o1
 
-* Input pair, 1000 um2 each, weak inversion (gm 15.5 uS at 0.97 uA, tt): its
-* offset reaches VREF about 5.5 times over as a flat error, which the trim
-* turns into slope. Bodies on the tail. On vdd, the gate-to-well capacitance
+* Input pair, 1000 um2 each, moderate inversion (gm/ID 15.9 /V at 0.97 uA,
+* tt): its offset reaches VREF about 5.5 times over as a flat error, which
+* the trim turns into slope. Bodies on the tail. On vdd, the gate-to-well capacitance
 * of so large a pair coupled the supply into a and b, whose impedances differ,
 * and PSRR at 10 kHz fell to 33 dB. At 200u, with the same capacitor, the
 * loop had 6 degrees less phase margin at fast_hot, -40 C. Least margin
-* 0.10 V, at sf, rppd bcs, 105 C, 3.0 V, where VBE is lowest and the NMOS
-* loads' VGS highest.
+* 96 mV, at sf, rppd bcs, 105 C, 3.0 V, code 63, where VBE is lowest and the
+* NMOS loads' VGS highest.
 xpinp d1 inp tail tail sg13_hv_pmos w=100u l=10u ng=5
 xpinn o1 inn tail tail sg13_hv_pmos w=100u l=10u ng=5
 

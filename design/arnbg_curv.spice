@@ -12,16 +12,18 @@ xq3_7 qc a vss vss npn13G2 Nx=1
 xq3_8 qc a vss vss npn13G2 Nx=1
 xq3_9 qc a vss vss npn13G2 Nx=1
 
-* Cascode on Q3. The squarer's input node sits 1.0 V to 2.1 V above vss and
-* Q3 is rated for 1.4 V collector-emitter, so the cascode holds the collector
-* at 0.32 V to 0.65 V, at most 0.19 V under Q1's VBE (105 C).
-xncas iin vcas qc vss sg13_hv_nmos w=2u l=10u
+* Cascode on Q3, which is rated for 1.4 V collector-emitter. It holds the
+* collector at 0.31 V to 0.64 V, at most 0.21 V under Q1's VBE (ff, rppd bcs,
+* 105 C, code 63). Wide, so its saturation voltage (0.29 V at 2.7 uA) fits
+* under the squarer's input, which falls to 0.85 V at ss, rppd bcs, 105 C,
+* 3.0 V, code 63. At 2u by 10u it was 43 mV into triode there.
+xncas iin vcas qc vss sg13_hv_nmos w=8u l=10u
 
-* Cascode bias, one mirror unit into a wide diode over a 4-unit diode. The
-* wide upper diode keeps vcas at 1.38 V to 1.90 V, low enough that xncas has
-* 0.12 V of margin at ss, 105 C, 3.0 V, where the squarer's input is lowest.
-xpbias vcas vg vdd vdd sg13_hv_pmos w=2u l=10u
-xnvcas vcas vcas nvcas vss sg13_hv_nmos w=8u l=10u
+* Cascode bias, half a mirror unit into a wide diode over a 4-unit diode,
+* which keeps vcas low enough that xncas has 0.15 V of margin at ss, rppd bcs,
+* 105 C, 3.0 V, code 63, where the squarer's input is lowest.
+xpbias vcas vg vdd vdd sg13_hv_pmos w=1u l=10u
+xnvcas vcas vcas nvcas vss sg13_hv_nmos w=64u l=10u
 xnlow_1 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
 xnlow_2 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
 xnlow_3 nvcas nvcas vss vss sg13_hv_nmos w=2u l=10u
@@ -40,7 +42,8 @@ xnk_4 isq isq vss vss sg13_hv_nmos w=10u l=10u
 xnk_5 isq isq vss vss sg13_hv_nmos w=10u l=10u
 xnkout pk isq vss vss sg13_hv_nmos w=10u l=10u
 
-* k Isq into vref, 55 to 157 nA over the box, weak inversion is fine here
+* k Isq into vref, 37 to 210 nA over the box at codes 0, 32 and 63, weak
+* inversion is fine here
 xpk pk pk vdd vdd sg13_hv_pmos w=2u l=10u
 xpkout vref pk vdd vdd sg13_hv_pmos w=2u l=10u
 

@@ -74,8 +74,8 @@ xms sense vg vdd vdd sg13_hv_pmos w=6u l=30u
 * units wide, so the main devices keep 0.92 V source-drain at tt rather than
 * a whole source-gate drop and vc sits high enough for xnvc. As units, xnvc
 * had no margin at ss, 105 C, 3.0 V. Least margins over the five MOS corners
-* with both passive sets, -40, 27 and 105 C, 3.0 and 3.6 V: mirror outputs
-* 0.35 V, xnvc 0.35 V, xmbias 0.33 V.
+* with both passive sets, -40, 27 and 105 C, 3.0 and 3.6 V, codes 0, 32 and
+* 63: mirror outputs 0.34 V, xnvc 0.30 V, xmbias 0.25 V.
 xmbias vcn vg vdd vdd sg13_hv_pmos w=6u l=30u
 xnbias2 vcn vcn nbias vss sg13_hv_nmos w=2u l=10u
 xnbias nbias nbias vss vss sg13_hv_nmos w=2u l=10u

@@ -2,14 +2,14 @@
 .subckt arnbg_squarer vdd vss ib iin i2b isq
 
 * The four loop devices are w=3u l=24u with their bodies on their own sources,
-* so they share one threshold. At IB = 0.79 uA this keeps Pb in moderate
+* so they share one threshold. At IB = 0.73 uA (tt) this keeps Pb in moderate
 * inversion even at Iin = 3.2IB, where I2 falls to 0.04IB. A shorter device
 * (3u by 20u) gives n2 more headroom but took the law error at ff and 105 C
 * from 1.0 % to 1.4 % of 2IB.
 
 * ib termination and loop bias IB, 3 of 4 units. The sinks are wide for weak
 * inversion (0.15 V to saturate at 105 C) and long to hold their ratio. They
-* sink from nd, which the follower keeps 0.42 V to 0.80 V above n2.
+* sink from nd, which the follower keeps 0.34 V to 0.84 V above n2.
 xnib_1 ib ib vss vss sg13_hv_nmos w=40u l=30u
 xnib_2 ib ib vss vss sg13_hv_nmos w=40u l=30u
 xnib_3 ib ib vss vss sg13_hv_nmos w=40u l=30u
@@ -22,9 +22,12 @@ xnbias_3 nd ib vss vss sg13_hv_nmos w=40u l=30u
 * With xpd diode-connected the sinks sat on n2 with 7 mV of saturation
 * margin there, and the supply reached IB through them (PSRR 45.8 dB at 10
 * kHz, 37.7 dB at code 63). Now xnf drives n2 from xpd's drain, so the sinks
-* keep 0.43 V of margin, and xpd stays 0.13 V in saturation at ff, -40 C,
-* 3.6 V. xnfs biases the follower at a quarter unit, 65 nA. Its current
-* comes from vdd, not from xpd, so it needs no margin of its own.
+* keep 0.26 V of margin (ss, rppd bcs, 105 C, 3.0 V, code 63), and xpd stays
+* 46 mV in saturation at sf, rppd wcs, -40 C, 3.6 V, code 0. xnfs biases the
+* follower at a quarter unit, 59 nA at tt. Its current comes from vdd, not
+* from xpd, so it needs no margin of its own: where n2 falls to 45 mV (ss,
+* rppd bcs, 105 C, 3.0 V, code 63) it leaves saturation and the follower
+* runs at 47 nA.
 xnf vdd nd n2 vss sg13_hv_nmos w=40u l=2u
 xnfs n2 ib vss vss sg13_hv_nmos w=10u l=30u
 

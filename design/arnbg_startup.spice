@@ -32,6 +32,13 @@ xpo_3 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
 xpo_4 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
 xpib ib po vdd vdd sg13_hv_pmos w=2u l=10u
 
+* Once released, xno is off and nothing else sets po, so it drifted by
+* attoamperes (2.0 V to 2.4 V over 90 us at ss, -40 C, 3.0 V without rshunt)
+* and the injection copies could turn on again. xpopu holds po at vdd. In
+* saturation it passes about 10 nA, which the start-up's microamperes do not
+* notice. nc then sits where the off cascode xnoc follows mid.
+xpopu po mid vdd vdd sg13_hv_pmos w=0.3u l=50u
+
 * Release: the sense unit mirrored six times into gs. The start-up lets go at
 * 30 to 50 % of the core current, and settled xnrel can sink 2.3 times the
 * bootstrap, so it sits in triode and holds gs at 43 to 76 mV. The pulls and

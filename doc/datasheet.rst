@@ -390,9 +390,9 @@ Area
    * - arnbg_qarray
      - 7790 um2
    * - arnbg_rnet
-     - 24447 um2
+     - 24113 um2
    * - arnbg_squarer
-     - 37011 um2
+     - 53098 um2
 
 These are the drawn cells' boxes (signoff run of each cell's own
 configuration). The mirror, amplifier, start-up, curvature block and trim

@@ -435,19 +435,159 @@ offset bench does. It also halved the run time.
 Supply rejection near 300 kHz
 -----------------------------
 
-``make plots`` shows PSRR falling to 36.8 dB at 355 kHz at tt and 37.2 dB at
-316 kHz at slow_cold, 105 C, 3.0 V, between the 10 kHz and 10 MHz points that
-the rows hold (65.6 and 56.4 dB at tt). Its cause was not run down. Not
-mended: no row holds that band, and the datasheet's plot shows it.
+``make plots`` showed PSRR falling to 36.8 dB at 355 kHz at tt, and the review
+of the drawn core found 34.8 dB near 300 kHz at rppd wcs, -40 C, 3.0 V and
+30.7 dB at code 63. There were two causes. The squarer's Pb (xpb) sat in
+triode at code 63, with 0.15 V across it, because the k diodes it feeds
+needed 0.70 V. Above the loop's crossover, k Isq and the mirror outputs then
+carried supply ripple straight into R3, and only the 2 pF load filtered
+that node. Holding Pb's drain at an ideal level took psrr_10k at ss, rppd
+bcs, npn wcs, 105 C, 3.0 V, code 63 from 45.1 to 58.9 dB, which confirmed
+the first cause.
+
+Fix: the k diodes and xnkout are 10u by 10u, which takes Isq down to 0.55 V
+(58.5 dB at that point), and the top cell has a 15 pF output filter in three
+MIM units. With 10 pF the least PSRR was 37.8 to 40.9 dB, and with 20 pF it
+was 42.0 dB, but 20 pF made the start-up too slow (see "Start-up lengthened
+by the output filter"). Two other fixes were run and dropped: an RC filter on the k mirror's
+gate (2 Mohm, 3 pF) slowed the start-up to 43 us, and a capacitor from vg to
+vdd made the least PSRR worse. The psrr bench at the five locked corners,
+3.0, 3.3 and 3.6 V, -40, 27 and 105 C, codes 0, 32 and 63, now gives a least
+PSRR of 40.2 dB (fast_hot, -40 C, 3.3 V, code 63) and psrr_10k of 53.7 dB at
+worst (signoff sim, schematic). That leaves the least PSRR 0.2 dB of margin
+before the layout's parasitics.
 
 Start-up overshoot
 ------------------
 
 In the start-up run of ``make plots`` at slow_cold_crossed, -40 C, 3.3 V the
-output reaches about 1.13 V 2 us after the supply ramp ends, before it
-settles 14.8 us after the ramp. Its cause was
-not run down. Not mended: the settling row is met, and the datasheet states
-the overshoot.
+output reached about 1.13 V 2 us after the supply ramp ended, and the review
+found 1.88 V at fs, rppd bcs, npn wcs, -40 C, 3.6 V. The injection into o1
+runs until the release, and by then o1 is about 0.1 V above its operating
+point (0.855 V against 0.758 V at fast_hot_crossed, 105 C, 3.6 V). The
+second stage then sinks about three times the master current, and every
+mirror output drives that into R3.
+
+Not mended at its cause. The 15 pF output filter, added for supply
+rejection, holds the peak to 0.646 V at that corner (startup bench at the
+locked corners, schematic), within the 0.66 V of the vref_peak row by only
+14 mV. A clamp
+that stopped the injection at a replica of o1's level, a follower from four
+12u by 40u diodes, removed the overshoot, but at ss, rppd wcs, npn bcs,
+cap wcs, -40 C, 3.0 V VREF was still at 0.568 V 20 us after the ramp.
+Pull-downs of 2.4 Mohm on the clamp's nodes took so much of the start-up's
+current that the core could rest at part current, and the operating point at
+-40 C no longer converged.
+
+Overshoot after a supply dip
+----------------------------
+
+After a dip to 1.5 V the dip bench gives 0.768 V at fast_hot_crossed, 105 C,
+3.0 V, and above 0.66 V at 12 of the 30 locked points, all at 105 C (signoff
+sim, schematic, 15 pF filter). At
+1.5 V the mirror outputs cannot carry the core current, b stays below a, and
+the amplifier winds up. o1 climbs by about 8 mV/us, from 0.758 V to 0.842 V
+over the dip, and on the return edge the mirror runs at about three times
+its current for 2 us, and the output filter stretches the result over its
+own time constant.
+
+Not mended. The three attempts on record each held the amplifier still
+while a supply detector read the supply low. Shorting a to b removed the
+overshoot but lost the operating point at -40 C, 3.0 V, and its pull-up,
+a copy of the mirror, gave the circuit a second, latched state at full
+supply. A weaker short and a switch from o1 to the load's diode left
+0.675 V and 0.692 V. The row vref_peak_dip stays open with its best figure.
+
+Start-up nodes floating once released
+-------------------------------------
+
+Without rshunt, po, the gate of the injection copies, drifted from 2.0 V to
+2.4 V over 90 us after the release at slow_cold, -40 C, 3.0 V (startup bench
+with rshunt taken out), because once xno is off no device sets it. At
+fast_hot_crossed, 105 C, 3.6 V VREF crept from 0.611 V at 20 us to 0.607 V at
+99 us as po rose and the copies let go of o1. Fix: xpopu, a 0.3u by 50u PMOS
+from vdd with its gate on mid, holds po at vdd. It passes about 10 nA while
+the start-up runs. The same bench then holds po at vdd from 20 us on, and
+the settled leak into the core at fast_hot_crossed, 105 C, 3.6 V fell from
+0.197 nA to 0.051 nA.
+
+Start-up lengthened by the output filter
+----------------------------------------
+
+With the 20 pF filter and xpopu, the startup bench took 21.5 us at
+slow_cold_crossed, 105 C, 3.0 V, against 20 us. The core and the squarer
+had settled 2 us after the ramp, but VREF then rose with the time constant of
+R3 and the filter, the longest at rppd wcs and 105 C, and 1 % takes 4.6 of
+them. Before xpopu the released injection copies had kept pushing o1 and
+ib for some microseconds, which charged the filter faster and hid this
+(19.2 us at the same point). A follower sink in the squarer four times as
+wide settled n2 6 us sooner but left the figure at 21.5 us, which ruled out
+the squarer.
+
+Fix: the filter is 15 pF, three MIM units. The startup bench at the locked
+corners gives 18.0 us at that point and the least PSRR is 40.2 dB.
+
+Loop margin at code 0
+---------------------
+
+At code 0 the loop bench gave 43.1 degrees and 9.31 dB at ff, rppd wcs, cap
+bcs, npn wcs, -40 C, 3.6 V. Low G2 raises the core's gain at b, so the
+crossover moves up into the poles of the mirror and the second stage.
+
+Fix: a 23 kohm rppd zero (1u by 90u) in series with the 29 pF on o1, which
+puts a zero near 230 kHz above the 80 kHz crossover. 20u gave 46.7 degrees,
+90u gave 57.3 degrees and 13.2 dB, and 120u gave 60.9 degrees but 12.3 dB.
+The loop bench over all 40 pairings of MOS, rppd, npn and capacitor corners,
+-40 and 105 C, 3.0 and 3.6 V, codes 0, 32 and 63, gives at least 57.3 degrees
+and 13.2 dB (crossings run before the squarer and k changes below).
+
+Squarer bias sinks at the edge of saturation
+--------------------------------------------
+
+xnbias sank IB from n2, which hangs two PMOS drops under vdd, and kept only
+7 mV of saturation margin at ss, rppd bcs, 105 C, 3.0 V. The supply then
+reached IB through the sinks, psrr_10k was 45.8 dB there and 37.7 dB at
+code 63.
+
+Fix: xpd's drain moved to a new node nd, the sinks hang from nd, and an NMOS
+follower (xnf, 40u by 2u, biased at 59 nA at tt by a quarter-unit sink)
+drives n2 from nd. In the whole reference at codes 0, 32 and 63 over the box
+(``tools/op_box.py``) the sinks keep 0.26 V of margin and xpd 46 mV. The 2IB
+sink then moved the
+law error, and its width was retuned from 8.015u to 8.045u: 0.656 % of 2IB
+at worst over the locked corners, -40, 27 and 105 C, 3.0 and 3.6 V, against
+1.17 % at 8.0u and 1.05 % at 8.075u.
+
+Q3's cascode in triode at code 63
+---------------------------------
+
+The box check of every device's saturation margin ran at code 32 only. Run at
+codes 0, 32 and 63 (``tools/op_box.py --codes 0 32 63``), it found xncas, the
+cascode on Q3, 43 mV into triode at ss, rppd bcs, 105 C, 3.0 V, code 63.
+The highest code raises Iin, the squarer's input falls to 0.85 V, and the
+2u by 10u cascode needed 0.51 V to saturate. Widening it alone lowered its
+saturation voltage and raised its source by the same amount, so the margin
+fell to 6 mV. Fix: xncas at 8u by 10u and vcas lowered, with half a mirror
+unit into a 64u by 10u diode. The margin is now 0.15 V there, and Q3's
+collector stays at most 0.21 V under its base, as before. The same run found
+xnfs, the squarer follower's bias, out of saturation where n2 falls to 45 mV
+at that point, which the follower tolerates.
+
+Test and tool failures met on the way
+-------------------------------------
+
+- The plots test failed once the psrr deck took ``{code}``, because
+  ``bench_text`` filled ngspice's own brace expressions too. It now leaves
+  expressions and the deck's own parameters alone.
+- An unwritable output folder gave a traceback, and the first fix printed
+  ``write: None``. Each tool now names the folder and the error in one line.
+- The unwritable-folder tests used a folder without write permission,
+  which root writes to all the same, so they could not fail in CI. They now
+  put a file where the output folder goes, which stops root too.
+- Waveforms written as ``.raw`` are ignored by git, so test inputs of that
+  form were lost. Committed test inputs are ASCII ``.txt``.
+- ``signoff sim`` runs eight processes unless told otherwise, which starved
+  the runs beside it. Every run here passes ``-j``.
 
 Sweep readings to 1 uV
 ----------------------

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Region and gate stress of every MOS device in the reference over the whole box.
 
-Solves the settled operating point of the whole reference (code 32) at each MOS corner
-with both passive sets, at -40, 27 and 105 C and at 3.0 and 3.6 V, and prints, for each
+Solves the settled operating point of the whole reference at each trim code asked for
+(code 32 unless told) and each MOS corner with both passive sets, at -40, 27 and 105 C and at 3.0 and 3.6 V, and prints, for each
 device, its least saturation margin |vds| - |vdsat| and its largest gate-source or
 gate-drain voltage (the gate rating's measure), each with the point where it occurs. Devices whose
 design intent is triode (switches, resistor-connected devices) are named in TRIODE and
@@ -53,6 +53,8 @@ def devices():
     cells = subckts()
     found = []
     for words in cells["arnbg"][1]:
+        if words[-1] not in cells:
+            continue  # a kit device in the top cell, such as the output filter's MIM units
         instance, nets, cell = words[0], words[1:-1], words[-1]
         ports, lines = cells[cell]
         outside = dict(zip(ports, nets))
@@ -70,7 +72,7 @@ def devices():
     return found
 
 
-def deck(process, passives, temp, vdd):
+def deck(process, passives, temp, vdd, code=32):
     res, cap, hbt = PASSIVES[passives]
     probes = []
     for index, (label, path, terminals) in enumerate(devices()):
@@ -81,13 +83,13 @@ def deck(process, passives, temp, vdd):
         nodes = " ".join(f"$&v({terminals[t]})" if terminals[t] not in ("vss",) else "0" for t in "dgsb")
         probes.append(f"echo device {label} $&p{index}_vds $&p{index}_vdss $&p{index}_ids $&p{index}_gm {nodes}")
     nodeset = f"{reference.NODESET} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
-    return f"""arnbg operating point, {process} {passives}, {temp:g} C, {vdd:g} V
+    return f"""arnbg operating point, {process} {passives}, {temp:g} C, {vdd:g} V, code {code}
 {reference.corner_libs(process, res, cap, hbt)}
 .option reltol=1e-4 method=gear rshunt=1e12
 .temp {temp}
 {reference.cells()}
 
-{reference.harness(f"dc {vdd}", reference.code_pins(32), nodeset)}
+{reference.harness(f"dc {vdd}", reference.code_pins(code), nodeset)}
 
 .control
 set num_threads=1
@@ -106,9 +108,9 @@ echo idd $&idd
 
 
 def run(point, folder):
-    process, passives, temp, vdd = point
-    name = f"{process}_{passives}_{temp:g}C_{vdd:g}V"
-    text = ngspice.run(Path(folder) / name, name, deck(process, passives, temp, vdd))
+    process, passives, temp, vdd, code = point
+    name = f"{process}_{passives}_{temp:g}C_{vdd:g}V_code{code}"
+    text = ngspice.run(Path(folder) / name, name, deck(process, passives, temp, vdd, code))
     found = {key: float(re.search(rf"^{key} (\S+)", text, re.M).group(1)) for key in ("running", "vref", "idd")}
     if found["running"] < sweep.RUNNING_MIN_V:
         raise ngspice.NgspiceError(f"{name}: core not running")
@@ -129,12 +131,14 @@ def main(argv=None):
     parser.add_argument("--passives", nargs="*", default=["lowr", "highr"])
     parser.add_argument("--temps", nargs="*", type=float, default=[-40.0, 27.0, 105.0])
     parser.add_argument("--vdds", nargs="*", type=float, default=[3.0, 3.6])
+    parser.add_argument("--codes", nargs="*", type=int, default=[32])
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each")
     parser.add_argument("--out", default=str(ROOT / "build" / "op_box"))
     parser.add_argument("--match", default="", help="print every point of the devices matching this pattern")
     args = parser.parse_args(argv)
 
-    points = [(p, s, t, v) for p in args.processes for s in args.passives for t in args.temps for v in args.vdds]
+    points = [(p, s, t, v, c) for p in args.processes for s in args.passives for t in args.temps for v in args.vdds
+              for c in args.codes]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda point: run(point, Path(args.out)), points))
 

@@ -70,8 +70,8 @@ kit DRC, LVS, extraction and one row on the extracted cell), each with SIGNOFF P
 |---|---|---|---|---|
 | arnbg_qarray | VBE(Q1) - VBE(Q2) against VT ln 8 | 0 to 5 % | 1.20 to 3.70 % | 7790 um2 |
 | arnbg_qarray | spread of VBE(Q1) - VBE(Q2), 30 samples | at most 1.2 mV | 0.93 mV | |
-| arnbg_rnet | R1B over R1A and R3 over R1A against their drawn values | at most 0.1 % | 0.0095 % | 24447 um2 |
-| arnbg_squarer | squarer error, Iin 1.2IB to 3.2IB | at most 1 % | 0.87 % | 37011 um2 |
+| arnbg_rnet | R1B over R1A and R3 over R1A against their drawn values | at most 0.1 % | 0.0095 % | 24113 um2 |
+| arnbg_squarer | squarer error, Iin 1.2IB to 3.2IB | at most 1 % | 0.66 % | 53098 um2 |
 
 The dip lifts VREF to 1.054 V at worst (slow_cold, 105 C, 3.3 V) before it recovers, and the
 output noise is 20.3 uV rms from 0.1 to 10 Hz and 114.8 uV rms from 10 Hz to 100 kHz at tt
@@ -195,9 +195,11 @@ configurations simulate. `make picture` redraws `doc/core.png`. The mirror, ampl
 start-up, curvature block and trim switches are not drawn yet.
 
 `make crossings` runs the squarer, loop, psrr, vref and startup benches at every MOS corner
-with both passive sets, -40 and 105 C, 3.0 and 3.6 V, outside CI, into `build/crossings/`;
-"Crossings" in doc/ keeps what moved. `python3 tools/op_box.py` prints every MOS device's
-least saturation margin and largest gate voltage over the same box.
+against all four pairings of rppd and npn corners and both capacitor corners, -40 and 105 C,
+3.0 and 3.6 V, the loop and psrr benches at codes 0, 32 and 63 too, outside CI, into
+`build/crossings/` (`JOBS=4` ngspice runs at once by default); "Crossings" in doc/ keeps what
+moved. `python3 tools/op_box.py --codes 0 32 63` prints every MOS device's least saturation
+margin and largest gate voltage over the locked passive sets.
 
 `python -m arnbg.model --corner ff` (with `--res`, `--cap`, `--hbt`, `--vdd`, `--temp` and
 `--netlist` as needed) simulates each block alone at that corner: the array's VBE against current, the
