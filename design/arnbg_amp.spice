@@ -48,6 +48,24 @@ xcc2 oz vss cap_cmim w=70u l=70u
 xcc3 oz vss cap_cmim w=70u l=70u
 xcc4 oz vss cap_cmim w=70u l=70u
 
+* Hold while the supply is too low for the mirror. Below about 1.5 V the
+* mirror outputs cannot carry the core current, b falls under a and o1 winds
+* up, so after a dip to 1.5 V VREF reached 0.77 V. A sixth-unit replica
+* output into two stacked diodes loses its compliance at 1.5 V to 1.95 V,
+* above the point where the loop loses a = b (1.41 V to 1.68 V), and its copy
+* xnhs then lets the twelfth-unit pull-up raise hold. Both copy vg, so the
+* ratio does not depend on the core current and a core at full supply never
+* sees hold high. hold shorts the inputs and ties o1 to d1, the load's diode,
+* which is o1's own level. The short is kept weak: at 10u by 0.5u the
+* operating point was no longer found at -40 C, 3.0 V.
+xnhr hr hr hr2 vss sg13_hv_nmos w=1u l=20u
+xnhr2 hr2 hr2 vss vss sg13_hv_nmos w=1u l=20u
+xphr hr vg vdd vdd sg13_hv_pmos w=1u l=30u
+xnhs hold hr2 vss vss sg13_hv_nmos w=1u l=20u
+xphu hold vg vdd vdd sg13_hv_pmos w=1u l=60u
+xnhin inp hold inn vss sg13_hv_nmos w=3u l=2u
+xnho o1 hold d1 vss sg13_hv_nmos w=40u l=1u
+
 * wire loads
 xwo1 o1 vss cparasitic c=10f
 xwy y vss cparasitic c=10f

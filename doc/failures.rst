@@ -419,8 +419,8 @@ amplifier's first-stage output o1 ramps on the compensation capacitor from
 edge the second stage therefore sinks too much from the mirror master,
 vdd - vg rises from 1.358 V to 1.592 V, and VREF follows until o1 comes back.
 Recovery within 1 % takes 15.2 us at worst (slow_cold_crossed, 105 C, 3.0 V),
-inside the project's 20 us row. Not mended: no row holds the overshoot, and
-the datasheet states it.
+inside the project's 20 us row. Mended later by the amplifier's hold (see
+"Amplifier hold for supply dips"), once the vref_peak_dip row held it.
 
 The 64-code sweep lost the core
 -------------------------------
@@ -469,9 +469,9 @@ second stage then sinks about three times the master current, and every
 mirror output drives that into R3.
 
 Not mended at its cause. The 15 pF output filter, added for supply
-rejection, holds the peak to 0.646 V at that corner (startup bench at the
-locked corners, schematic), within the 0.66 V of the vref_peak row by only
-14 mV. A clamp
+rejection, holds the peak to 0.654 V at that corner (startup bench at the
+locked corners, schematic, with the amplifier's hold), within the 0.66 V of
+the vref_peak row by only 6 mV. A clamp
 that stopped the injection at a replica of o1's level, a follower from four
 12u by 40u diodes, removed the overshoot, but at ss, rppd wcs, npn bcs,
 cap wcs, -40 C, 3.0 V VREF was still at 0.568 V 20 us after the ramp.
@@ -479,24 +479,37 @@ Pull-downs of 2.4 Mohm on the clamp's nodes took so much of the start-up's
 current that the core could rest at part current, and the operating point at
 -40 C no longer converged.
 
-Overshoot after a supply dip
-----------------------------
+Amplifier hold for supply dips
+------------------------------
 
-After a dip to 1.5 V the dip bench gives 0.768 V at fast_hot_crossed, 105 C,
+With the 15 pF filter the dip bench gave 0.768 V at fast_hot_crossed, 105 C,
 3.0 V, and above 0.66 V at 12 of the 30 locked points, all at 105 C (signoff
-sim, schematic, 15 pF filter). At
-1.5 V the mirror outputs cannot carry the core current, b stays below a, and
-the amplifier winds up. o1 climbs by about 8 mV/us, from 0.758 V to 0.842 V
-over the dip, and on the return edge the mirror runs at about three times
-its current for 2 us, and the output filter stretches the result over its
-own time constant.
+sim, schematic). The cause is the windup described in "Overshoot after a
+supply dip": o1 climbs by about 8 mV/us during the dip, and on the return
+edge the mirror runs at about three times its current for 2 us.
 
-Not mended. The three attempts on record each held the amplifier still
-while a supply detector read the supply low. Shorting a to b removed the
-overshoot but lost the operating point at -40 C, 3.0 V, and its pull-up,
-a copy of the mirror, gave the circuit a second, latched state at full
-supply. A weaker short and a switch from o1 to the load's diode left
-0.675 V and 0.692 V. The row vref_peak_dip stays open with its best figure.
+Three attempts missed (doc/attempts, vref_peak_dip 1 to 3). Each held the
+amplifier while a detector read the supply low, and each detector compared
+a supply-dependent stack with a copy of the mirror, so at full supply a core
+with vg pulled low could keep the hold on. The fourth compares two copies of
+the mirror: a sixth-unit replica output into two stacked diodes, which loses
+its compliance at 1.5 V to 1.95 V, above the point where the loop loses
+a = b (1.41 V to 1.68 V in a dc sweep of the supply at the five locked
+corners, -40 and 105 C), against a twelfth-unit pull-up. The ratio does not
+depend on the core current. The hold shorts the amplifier's inputs through a
+3u by 2u NMOS and ties o1 to the load's diode d1 through a 40u by 1u NMOS.
+A 10u by 0.5u short alone removed the overshoot but lost the operating point
+at three -40 C, 3.0 V points, and the o1 switch alone left 0.715 V at
+slow_cold, 105 C.
+
+Fix: the hold in arnbg_amp as above. The dip bench at the locked corners now
+gives 0.643 V at worst (fast_hot_crossed, 105 C, 3.6 V), and recovers in
+12.4 us at worst instead of 19.0 us (signoff sim, schematic).
+
+The same hold does not reach the start-up's overshoot. Held also while the
+start-up runs, with the injection into o1 taken out, the core stayed at part
+current (VREF 0.18 V at 99 us, fast_hot, 105 C, 3.0 V), because the pulls
+alone carry only the bootstrap current.
 
 Start-up nodes floating once released
 -------------------------------------

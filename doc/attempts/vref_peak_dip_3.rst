@@ -18,8 +18,11 @@ points that solved, but lost the operating point at 10 of 20 points. A
 vg-to-vdd capacitor of 2 pF and 6 pF, run at the same corner, gave 0.746 V and
 0.740 V. Missed.
 
-Best figure in the kept design, with the 15 pF output filter: 0.768 V at
+Without any hold and with the 15 pF output filter: 0.768 V at
 fast_hot_crossed, 105 C, 3.0 V (signoff sim of the dip bench at the locked
 corners, schematic). The attempts above ran with the 20 pF filter, where the
-same point gave 0.735 V. A detector that reads the supply alone, with a
-pull-up that no core node can strengthen, is the next step.
+same point gave 0.735 V.
+
+A fourth attempt compared two copies of the mirror, so that no core current
+can keep the hold on, and met the row: 0.643 V at worst over the locked
+corners ("Design failures", section "Amplifier hold for supply dips").

@@ -224,4 +224,4 @@ transistors' code. It trims both at the corner's own supply, where the trim benc
 | arnbg/ | trim module, leg table, the model (`model.py`) and its block simulations (`blocks.py`), the measurements that the benches use (noise, dip, start-up, gate voltage), and `rules.py` (LU.b and wide-line spacing on a GDS) |
 | tools/ | `sim.py` behind `make sim` and `make sweep-tc`, `leg_table.py`, `op_box.py`, `mismatch_groups.py`, `crossings.toml` |
 | tests/ | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| doc/ | `datasheet.rst` with its plots in `plots/`, `design_review.rst`, `failures.rst`, `mismatch.rst`, `crossings.rst`, `core.png`, and `attempts/` with the records of the three sizings behind the tc_mismatch and amp_offset_sigma rows |
+| doc/ | `datasheet.rst` with its plots in `plots/`, `design_review.rst`, `failures.rst`, `mismatch.rst`, `crossings.rst`, `core.png`, and `attempts/` with the records of the three sizings behind the tc_mismatch and amp_offset_sigma rows and of the three missed attempts at the dip overshoot |
