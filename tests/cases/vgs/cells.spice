@@ -10,3 +10,8 @@ xp mid g vdd vdd sg13_hv_pmos
 xa vdd vss ga stage
 xb vdd vss gb stage
 .ends pair
+
+* MOS capacitor whose plate sits 0.5 V under its gate, body at vss
+.subckt moscap vss g s
+xn s g s vss sg13_hv_nmos w=1u l=1u
+.ends moscap
