@@ -1,23 +1,41 @@
-* arnbg_trimsw: trim switches and open-pin pulls
+* arnbg_trimsw: trim switches, their gate drive and the open-pin pulls
 .subckt arnbg_trimsw vdd vss trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5
 
-* Segment shorts, bits 0 to 2. Sources sit at Q2's VBE or above, so a 3.6 V
-* pin gives at most 3.18 V gate-source (105 C). Each stays under 0.3 % of the
-* 47k fixed leg.
-xsw0 s0 trim0 s1 vss sg13_hv_nmos w=40u l=0.6u
-xsw1 s1 trim1 s2 vss sg13_hv_nmos w=40u l=0.6u
-xsw2 s2 trim2 b2 vss sg13_hv_nmos w=40u l=0.6u
+* Segment shorts, bits 0 to 2. 58 ohm each at the operating point (pins at
+* 3.3 V, gate at 2.64 V, source at 0.65 V, tt, 27 C), 0.12 % of the 46.3k
+* fixed leg, and under 0.2 % at every corner and both temperature ends.
+xsw0 s0 g0 s1 vss sg13_hv_nmos w=56u l=0.6u
+xsw1 s1 g1 s2 vss sg13_hv_nmos w=56u l=0.6u
+xsw2 s2 g2 b2 vss sg13_hv_nmos w=56u l=0.6u
 
-* Leg switches at the Q2 end, bits 3 to 5, under 0.3 % of their legs
-xsw3 l3 trim3 b2 vss sg13_hv_nmos w=4u l=0.6u
-xsw4 l4 trim4 b2 vss sg13_hv_nmos w=7u l=0.6u
-xsw5 l5 trim5 b2 vss sg13_hv_nmos w=14u l=0.6u
+* Leg switches at the Q2 end, bits 3 to 5. 587, 332 and 166 ohm at the
+* operating point, 0.10 to 0.12 % of their legs, under 0.2 % over the box
+* with pin 5 driven or open.
+xsw3 l3 g3 b2 vss sg13_hv_nmos w=5.5u l=0.6u
+xsw4 l4 g4 b2 vss sg13_hv_nmos w=9.7u l=0.6u
+xsw5 l5 g5 b2 vss sg13_hv_nmos w=20.5u l=0.6u
 
-* Open pins read code 32, 2 Mohm rhigh pulls
-xpd0 trim0 vss vss rhigh w=0.5u l=735u
-xpd1 trim1 vss vss rhigh w=0.5u l=735u
-xpd2 trim2 vss vss rhigh w=0.5u l=735u
-xpd3 trim3 vss vss rhigh w=0.5u l=735u
-xpd4 trim4 vss vss rhigh w=0.5u l=735u
+* The gates are rated 3.3 V and a pin may sit at 3.6 V with vdd still at 0, so
+* no gate is driven from a pin directly. Each 2.38 Mohm pull-down is split to
+* give its gate 4/5 of the pin, at most 2.88 V, whatever order pins and vdd
+* come up in.
+xpt0 trim0 g0 vss rhigh w=0.5u l=147u
+xpd0 g0 vss vss rhigh w=0.5u l=588u
+xpt1 trim1 g1 vss rhigh w=0.5u l=147u
+xpd1 g1 vss vss rhigh w=0.5u l=588u
+xpt2 trim2 g2 vss rhigh w=0.5u l=147u
+xpd2 g2 vss vss rhigh w=0.5u l=588u
+xpt3 trim3 g3 vss rhigh w=0.5u l=147u
+xpd3 g3 vss vss rhigh w=0.5u l=588u
+xpt4 trim4 g4 vss rhigh w=0.5u l=147u
+xpd4 g4 vss vss rhigh w=0.5u l=588u
+
+* Bit 5 is pulled up, so an open pin reads code 32, and a divider would load
+* that pull. Its gate is fed through 1 Mohm instead and held by three
+* diode-connected NMOS, at most 2.86 V from a 3.6 V pin (ss, rppd bcs, -40 C).
 xpu5 vdd trim5 vss rhigh w=0.5u l=735u
+xps5 trim5 g5 vss rhigh w=0.5u l=309u
+xcl5a g5 g5 c5a vss sg13_hv_nmos w=1u l=1u
+xcl5b c5a c5a c5b vss sg13_hv_nmos w=1u l=1u
+xcl5c c5b c5b vss vss sg13_hv_nmos w=1u l=1u
 .ends arnbg_trimsw
