@@ -1,24 +1,25 @@
 * arnbg_trimsw: trim switches, their gate drive and the open-pin pulls
 .subckt arnbg_trimsw vdd vss trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5
 
-* Segment shorts, bits 0 to 2. 58 ohm each at the operating point (pins at
-* 3.3 V, gate at 2.64 V, source at 0.65 V, tt, 27 C), 0.12 % of the 46.3k
-* fixed leg, and under 0.2 % at every corner and both temperature ends.
+* Segment shorts, bits 0 to 2. 54 ohm each at tt, 27 C with the pins at
+* 3.3 V (gate at 2.64 V, source at 0.57 V), 0.12 % of the 46.3k fixed leg.
+* Over the locked corners, -40 to 105 C and 3.0 to 3.6 V on the pins, they
+* span 35 to 83 ohm and stay under 0.2 % (pins bench).
 xsw0 s0 g0 s1 vss sg13_hv_nmos w=56u l=0.6u
 xsw1 s1 g1 s2 vss sg13_hv_nmos w=56u l=0.6u
 xsw2 s2 g2 b2 vss sg13_hv_nmos w=56u l=0.6u
 
-* Leg switches at the Q2 end, bits 3 to 5. 587, 332 and 166 ohm at the
-* operating point, 0.10 to 0.12 % of their legs, under 0.2 % over the box
+* Leg switches at the Q2 end, bits 3 to 5. 549, 310 and 153 ohm at the same
+* point, 0.10 to 0.11 % of their legs, and at most 0.18 % over the corners
 * with pin 5 driven or open.
 xsw3 l3 g3 b2 vss sg13_hv_nmos w=5.5u l=0.6u
 xsw4 l4 g4 b2 vss sg13_hv_nmos w=9.7u l=0.6u
 xsw5 l5 g5 b2 vss sg13_hv_nmos w=20.5u l=0.6u
 
 * The gates are rated 3.3 V and a pin may sit at 3.6 V with vdd still at 0, so
-* no gate is driven from a pin directly. Each 2.38 Mohm pull-down is split to
-* give its gate 4/5 of the pin, at most 2.88 V, whatever order pins and vdd
-* come up in.
+* no gate is driven from a pin directly. Each pull-down (2.38 Mohm at tt,
+* 27 C) is split to give its gate 4/5 of the pin, at most 2.88 V, whatever
+* order pins and vdd come up in.
 xpt0 trim0 g0 vss rhigh w=0.5u l=147u
 xpd0 g0 vss vss rhigh w=0.5u l=588u
 xpt1 trim1 g1 vss rhigh w=0.5u l=147u
@@ -32,7 +33,10 @@ xpd4 g4 vss vss rhigh w=0.5u l=588u
 
 * Bit 5 is pulled up, so an open pin reads code 32, and a divider would load
 * that pull. Its gate is fed through 1 Mohm instead and held by three
-* diode-connected NMOS, at most 2.86 V from a 3.6 V pin (ss, rppd bcs, -40 C).
+* diode-connected NMOS. From a 3.6 V pin it settles at 2.86 V at most
+* (slow_cold, -40 C), and the core's start couples it up to 2.88 V through
+* xsw5's gate (vgs_ramp bench). The clamp draws 0.24 to 1.72 uA from a pin
+* at vdd.
 xpu5 vdd trim5 vss rhigh w=0.5u l=735u
 xps5 trim5 g5 vss rhigh w=0.5u l=309u
 xcl5a g5 g5 c5a vss sg13_hv_nmos w=1u l=1u

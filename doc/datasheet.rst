@@ -41,7 +41,7 @@ Pins
    * - trim0 to trim5
      - input
      - static trim code, trim0 the least significant bit, driven to vss or to
-       the 3.3 V domain's supply; open pins read code 32 through 2 Mohm pulls
+       the 3.3 V domain's supply; open pins read code 32 through 2.38 Mohm pulls
 
 Operating conditions
 --------------------
@@ -55,7 +55,9 @@ Operating conditions
      - Note
    * - Supply vdd
      - 3.0 to 3.6 V
-     - sg13_hv gates are rated for 3.3 V; no gate sees more than 3.18 V
+     - sg13_hv gates are rated for 3.3 V; the trim switch gates see at most
+       2.88 V, but the squarer's follower sees up to 3.60 V while the core
+       starts (vgs_max, missed)
    * - Junction temperature
      - -40 to 105 C
      -
@@ -67,8 +69,10 @@ Operating conditions
      - as in every testbench
    * - Trim pins
      - static, 0 V or vdd
-     - a pin driven against its pull draws 1.65 uA (3.3 V over 2 Mohm,
-       calculated)
+     - a pin driven against its pull draws 1.39 uA at tt, 27 C and 3.3 V,
+       and 0.87 to 2.42 uA at the five corners from -40 to 105 C and 3.0 to
+       3.6 V; trim5 driven high also feeds its gate clamp, 0.73 uA at tt and
+       0.24 to 1.72 uA at the corners (pins bench)
 
 Electrical characteristics
 --------------------------
@@ -208,9 +212,11 @@ them.
      - extracted squarer
      - sign-off
    * - Largest gate voltage of an hv device (project)
-     - settled, every corner
+     - settled and through a supply ramp with the trim pins at 3.6 V, every
+       corner, -40 and 105 C, 3.0 and 3.6 V
      - at most 3.3 V
-     - 3.18 V (fast_hot)
+     - 3.60 V, missed (squarer follower xnf, gate to drain,
+       slow_cold_crossed, 105 C, 3.6 V)
      - extracted core
      - sign-off
    * - Settled start-up current into the core (project)

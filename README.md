@@ -54,7 +54,7 @@ and supply rejection and start-up at -40, 27 and 105 C.
 | Loop gain margin | at least 10 dB | 10.9 dB | fast_hot, -40 C | extracted core cells |
 | Squarer law error, of 2IB | at most 5 % | 0.92 % | fast_hot | extracted squarer |
 | Squarer error, Iin 1.2IB to 3.2IB (project row) | at most 1 % | 0.87 % | slow_cold | extracted squarer |
-| Largest gate voltage on an hv device (project row) | at most 3.3 V | 3.18 V | fast_hot | extracted core cells |
+| Largest gate voltage on an hv device, settled and through a ramp with the pins at 3.6 V (project row) | at most 3.3 V | 3.60 V, missed (squarer follower xnf) | slow_cold_crossed, 105 C, 3.6 V | extracted core cells |
 | Box TC after trim, 30 samples, 3 sigma (project row) | at most 30 ppm/C | 44.8 ppm/C, missed | tt, 3.3 V | extracted core cells |
 | Amplifier offset sigma, 30 samples (project row) | at most 0.18 mV | 0.29 mV, missed | tt, 27 C | schematic (amplifier, mirror) with extracted array and network |
 | Model against transistors, after trim | at most 1 mV | 0.070 mV | tt, 105 C | model on the extracted core cells' block runs, against the extracted core cells |
@@ -92,11 +92,15 @@ spread is in "Mismatch and the trimmed TC".
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground |
 | vref | output | 0.600 V, drives 2 pF and no DC load |
-| trim0 to trim5 | input | static 3.3 V CMOS trim code, trim0 the least significant; open pins read code 32 through 2 Mohm pulls |
+| trim0 to trim5 | input | static 3.3 V CMOS trim code, trim0 the least significant; open pins read code 32 through 2.38 Mohm pulls |
 
 Raising the code raises VREF by about 2.1 mV a step, with the output at 0.534 V at code 0
-and 0.664 V at code 63 (trim bench, tt, 27 C). The trim pins drive the switch gates directly, so a pin
-driven against its pull draws 3.3 V over 2 Mohm, 1.65 uA (calculated, not simulated).
+and 0.664 V at code 63 (trim bench, tt, 27 C). Each pin reaches its switch gate through a divider
+to 4/5 of the pin, and trim5 through a clamp, so no switch gate sees more than 2.88 V even with the
+pins at 3.6 V before vdd. A pin driven against its pull draws 1.39 uA at tt, 27 C and 3.3 V, and
+0.87 to 2.42 uA at the five corners from -40 to 105 C and 3.0 to 3.6 V. Driven high, trim5 also
+feeds its clamp, 0.73 uA at tt and 0.24 to 1.72 uA at the corners (pins bench,
+`signoff sim signoff/arnbg.toml pins --at temp=-40,27,105 --at vdd=3.0,3.3,3.6`).
 
 ## Cells
 
@@ -216,7 +220,7 @@ transistors' code. It trims both at the corner's own supply, where the trim benc
 | Path | Contents |
 |---|---|
 | design/ | one subcircuit a file |
-| benches/ | ngspice decks for vref, loop, psrr, startup, squarer, amp_offset, noise, dip, qarray and rnet, and the trim and model bench scripts |
+| benches/ | ngspice decks for vref, loop, psrr, startup, squarer, amp_offset, noise, dip, vgs_ramp, pins, qarray and rnet, and the trim and model bench scripts |
 | signoff/ | `arnbg.toml`, the locked limits `arnbg.limits.toml`, the drawn cells' own configurations, and `pending` |
 | layout/ | `core.py`, the klayout.db script that draws the three core cells, and `picture.py` |
 | arnbg/ | trim module, leg table, the model (`model.py`) and its block simulations (`blocks.py`), the measurements that the benches use (noise, dip, start-up, gate voltage), and `rules.py` (LU.b and wide-line spacing on a GDS) |
