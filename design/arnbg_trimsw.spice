@@ -9,9 +9,9 @@ xsw0 s0 g0 s1 vss sg13_hv_nmos w=56u l=0.6u
 xsw1 s1 g1 s2 vss sg13_hv_nmos w=56u l=0.6u
 xsw2 s2 g2 b2 vss sg13_hv_nmos w=56u l=0.6u
 
-* Leg switches at the Q2 end, bits 3 to 5. 549, 310 and 153 ohm at the same
-* point, 0.10 to 0.11 % of their legs, and at most 0.18 % over the corners
-* with pin 5 driven or open.
+* Leg switches at the Q2 end, bits 3 to 5. 549, 310 and 156 ohm at the same
+* point, 0.10 to 0.11 % of their legs, and under 0.2 % over the corners with
+* pin 5 driven or open.
 xsw3 l3 g3 b2 vss sg13_hv_nmos w=5.5u l=0.6u
 xsw4 l4 g4 b2 vss sg13_hv_nmos w=9.7u l=0.6u
 xsw5 l5 g5 b2 vss sg13_hv_nmos w=20.5u l=0.6u
@@ -33,13 +33,20 @@ xpd4 g4 vss vss rhigh w=0.5u l=588u
 
 * Bit 5 is pulled up, so an open pin reads code 32, and a divider would load
 * that pull. Its gate is fed through 1 Mohm instead and held by three
-* diode-connected NMOS. From a 3.6 V pin it settles at 2.86 V at most
-* (slow_cold, -40 C), and the core's start couples it up to 2.88 V through
-* xsw5's gate (vgs_ramp bench). The clamp draws 0.24 to 1.72 uA from a pin
+* diode-connected NMOS. From a 3.6 V pin it settles at 2.83 V at most
+* (slow_cold, -40 C), and the core's start couples it up to 2.85 V through
+* xsw5's gate (vgs_ramp bench). The clamp draws 0.26 to 1.77 uA from a pin
 * at vdd.
 xpu5 vdd trim5 vss rhigh w=0.5u l=735u
 xps5 trim5 g5 vss rhigh w=0.5u l=309u
 xcl5a g5 g5 c5a vss sg13_hv_nmos w=1u l=1u
 xcl5b c5a c5a c5b vss sg13_hv_nmos w=1u l=1u
 xcl5c c5b c5b vss vss sg13_hv_nmos w=1u l=1u
+
+* With pin 5 low the clamp is off and c5a and c5b would hang on leakage, and
+* without rshunt the start-up and dip benches lost their operating point at tt,
+* 105 C, 3.6 V. A bleed across each lower diode (5 Mohm at tt, 27 C) gives
+* them a DC path.
+xbl5a c5a c5b vss rhigh w=0.5u l=1544u
+xbl5b c5b vss vss rhigh w=0.5u l=1544u
 .ends arnbg_trimsw

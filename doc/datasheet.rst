@@ -71,8 +71,8 @@ Operating conditions
      - static, 0 V or vdd
      - a pin driven against its pull draws 1.39 uA at tt, 27 C and 3.3 V,
        and 0.87 to 2.42 uA at the five corners from -40 to 105 C and 3.0 to
-       3.6 V; trim5 driven high also feeds its gate clamp, 0.73 uA at tt and
-       0.24 to 1.72 uA at the corners (pins bench)
+       3.6 V; trim5 driven high also feeds its gate clamp, 0.76 uA at tt and
+       0.26 to 1.77 uA at the corners (pins bench)
 
 Electrical characteristics
 --------------------------

@@ -99,7 +99,7 @@ and 0.664 V at code 63 (trim bench, tt, 27 C). Each pin reaches its switch gate 
 to 4/5 of the pin, and trim5 through a clamp, so no switch gate sees more than 2.88 V even with the
 pins at 3.6 V before vdd. A pin driven against its pull draws 1.39 uA at tt, 27 C and 3.3 V, and
 0.87 to 2.42 uA at the five corners from -40 to 105 C and 3.0 to 3.6 V. Driven high, trim5 also
-feeds its clamp, 0.73 uA at tt and 0.24 to 1.72 uA at the corners (pins bench,
+feeds its clamp, 0.76 uA at tt and 0.26 to 1.77 uA at the corners (pins bench,
 `signoff sim signoff/arnbg.toml pins --at temp=-40,27,105 --at vdd=3.0,3.3,3.6`).
 
 ## Cells
