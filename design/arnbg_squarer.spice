@@ -23,13 +23,20 @@ xnbias_3 nd ib vss vss sg13_hv_nmos w=40u l=30u
 * margin there, and the supply reached IB through them (PSRR 45.8 dB at 10
 * kHz, 37.7 dB at code 63). Now xnf drives n2 from xpd's drain, so the sinks
 * keep 0.26 V of margin (ss, rppd bcs, 105 C, 3.0 V, code 63), and xpd stays
-* 46 mV in saturation at sf, rppd wcs, -40 C, 3.6 V, code 0. xnfs biases the
+* 42 mV in saturation at sf, rppd wcs, -40 C, 3.6 V, code 0. xnfs biases the
 * follower at a quarter unit, 59 nA at tt. Its current comes from vdd, not
 * from xpd, so it needs no margin of its own: where n2 falls to 45 mV (ss,
 * rppd bcs, 105 C, 3.0 V, code 63) it leaves saturation and the follower
 * runs at 47 nA.
-xnf vdd nd n2 vss sg13_hv_nmos w=40u l=2u
+xnf nfd nd n2 vss sg13_hv_nmos w=40u l=2u
 xnfs n2 ib vss vss sg13_hv_nmos w=10u l=30u
+
+* The follower's drain hangs two PMOS diodes under vdd. On vdd, xnf saw
+* 3.60 V from gate to drain at the end of a 3.6 V ramp, before nd rose
+* (vgs_ramp bench), against the 3.3 V gate rating. Wide, so the follower
+* keeps 1.1 V of margin at ff, rppd wcs, -40 C, 3.0 V, code 0.
+xpfd_1 nfu nfu vdd vdd sg13_hv_pmos w=20u l=2u
+xpfd_2 nfd nfd nfu nfu sg13_hv_pmos w=20u l=2u
 
 * reference side, Pc and Pd at IB
 xpc n1 n1 vdd vdd sg13_hv_pmos w=3u l=24u

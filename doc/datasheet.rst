@@ -398,7 +398,7 @@ Area
    * - arnbg_rnet
      - 24113 um2
    * - arnbg_squarer
-     - 53098 um2
+     - 62872 um2
 
 These are the drawn cells' boxes (signoff run of each cell's own
 configuration). The mirror, amplifier, start-up, curvature block and trim

@@ -565,7 +565,7 @@ code 63.
 Fix: xpd's drain moved to a new node nd, the sinks hang from nd, and an NMOS
 follower (xnf, 40u by 2u, biased at 59 nA at tt by a quarter-unit sink)
 drives n2 from nd. In the whole reference at codes 0, 32 and 63 over the box
-(``tools/op_box.py``) the sinks keep 0.26 V of margin and xpd 46 mV. The 2IB
+(``tools/op_box.py``) the sinks keep 0.26 V of margin and xpd 42 mV. The 2IB
 sink then moved the
 law error, and its width was retuned from 8.015u to 8.045u: 0.656 % of 2IB
 at worst over the locked corners, -40, 27 and 105 C, 3.0 and 3.6 V, against
@@ -585,6 +585,34 @@ unit into a 64u by 10u diode. The margin is now 0.15 V there, and Q3's
 collector stays at most 0.21 V under its base, as before. The same run found
 xnfs, the squarer follower's bias, out of saturation where n2 falls to 45 mV
 at that point, which the follower tolerates.
+
+Gate oxides through the ramp
+----------------------------
+
+The vgs_max row read only the settled gate-source and gate-drain voltages.
+Read over every hv gate oxide, settled and through a 10 us ramp with the
+trim pins at 3.6 V before vdd (vgs_ramp bench), it found two faults. A trim
+switch with its bit high saw 3.60 V from gate to body, and while vdd was
+still low its gate-source voltage was the pin's. Fix: bits 0 to 4 drive their
+gates through dividers that give four fifths of the pin, and bit 5, pulled
+up so that an open pin reads code 32, feeds its gate through 1 Mohm into a
+clamp of three diode-connected NMOS. The switches were widened to keep their
+on-resistance under 0.2 % of their legs (pins bench). The switches now see
+2.88 V at most.
+
+With that mended, the squarer's follower xnf saw 3.60 V from gate to drain
+at the end of every 3.6 V ramp, because its drain sat on vdd while nd was
+still near 0 V. Fix: its drain hangs two 20u by 2u PMOS diodes under vdd.
+vgs_max is now 3.16 V, on the start-up's xpib from gate to drain, settled,
+at fast_hot, 105 C, 3.6 V (vgs_ramp bench at the locked corners, schematic).
+
+Clamp nodes without a DC path
+-----------------------------
+
+Run without rshunt, the startup and dip benches at tt, 105 C, 3.6 V lost
+their operating point. The two inner nodes of bit 5's diode clamp were held
+only by leakage once the pin was low. Fix: a 5 Mohm rhigh across each of the
+two lower diodes. Both benches then solve without rshunt.
 
 Test and tool failures met on the way
 -------------------------------------

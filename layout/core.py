@@ -344,7 +344,7 @@ def draw_squarer(layout, schematic):
     block = Block(layout, "arnbg_squarer")
     groups = read_mos(schematic)
     for name in ("xnib", "xnbias", "xni2b", "xnsink", "xpa", "xpb", "xpc", "xpd", "xpcopy", "xpcas",
-                 "xnf", "xnfs"):
+                 "xnf", "xnfs", "xpfd"):
         if name not in groups:
             raise SystemExit(f"{schematic}: no device {name}")
 
@@ -357,6 +357,7 @@ def draw_squarer(layout, schematic):
         groups["xpd"] + groups["xpb"],
         groups["xpcopy"] + groups["xpcas"],
         groups["xnf"] + groups["xnfs"],
+        groups["xpfd"],
     ]
 
     channels = {}

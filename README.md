@@ -71,7 +71,7 @@ kit DRC, LVS, extraction and one row on the extracted cell), each with SIGNOFF P
 | arnbg_qarray | VBE(Q1) - VBE(Q2) against VT ln 8 | 0 to 5 % | 1.20 to 3.70 % | 7790 um2 |
 | arnbg_qarray | spread of VBE(Q1) - VBE(Q2), 30 samples | at most 1.2 mV | 0.93 mV | |
 | arnbg_rnet | R1B over R1A and R3 over R1A against their drawn values | at most 0.1 % | 0.0095 % | 24113 um2 |
-| arnbg_squarer | squarer error, Iin 1.2IB to 3.2IB | at most 1 % | 0.66 % | 53098 um2 |
+| arnbg_squarer | squarer error, Iin 1.2IB to 3.2IB | at most 1 % | 0.66 % | 62872 um2 |
 
 The dip lifts VREF to 1.054 V at worst (slow_cold, 105 C, 3.3 V) before it recovers, and the
 output noise is 20.3 uV rms from 0.1 to 10 Hz and 114.8 uV rms from 10 Hz to 100 kHz at tt
