@@ -39,7 +39,7 @@ OPTIONS = "reltol=1e-4 method=gear"
 
 # The extracted ring of shorted dummy npn13G2 stopped cold sweeps without a shunt on every
 # node, so the extracted runs take the same rshunt as signoff/arnbg.toml's [spice].
-EXTRACTED_OPTIONS = f"{OPTIONS} rshunt=1e12"
+EXTRACTED_OPTIONS = f"{OPTIONS} rshunt=1e13"
 
 
 # Corners

@@ -237,9 +237,33 @@ class Model:
 
 # Noise
 
-# The benches' output load: with R3 it sets the output pole, which every source sees,
-# since each reaches VREF as a current into the vref node.
+# The benches' output load and the top cell's filter: with R3 they set the output pole,
+# which every source sees, since each reaches VREF as a current into the vref node.
 LOAD_F = 2e-12
+
+# The kit's typical MIM density and edge term, as its cornerCAP.lib and cmim_core give them;
+# the noise rows hold at tt.
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_EDGE_F_PER_UM = 40e-18
+
+
+def output_filter_f(netlist=None):
+    """The MIM capacitance from vref to vss in the top cell's netlist."""
+    path = Path(netlist) if netlist else deck.ROOT / "design" / "arnbg.spice"
+    total = 0.0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("x") or words[3] != "cap_cmim":
+            continue
+        if words[1:3] != ["vref", "vss"]:
+            raise ModelError(f"{path}: {words[0]} is a MIM capacitor off the output")
+        size = dict(word.split("=", 1) for word in words[4:])
+        try:
+            w, l = (float(size[key].rstrip("u")) for key in ("w", "l"))
+        except (KeyError, ValueError):
+            raise ModelError(f"{path}: {words[0]} has no w and l in um") from None
+        total += MIM_AREA_F_PER_UM2 * w * l + MIM_EDGE_F_PER_UM * 2 * (w + l)
+    return total
 
 # Sensitivity steps: a current small against the core's 4 uA, an offset against 1 mV
 STEP_A = 1e-10
@@ -346,7 +370,7 @@ def noise(model, runner, code, temp=blocks.TRIM_TEMP):
             total = total + density
         by_source[name] = gains[name] ** 2 * total
 
-    pole = 1.0 / (2 * math.pi * abs(gains["vref"]) * LOAD_F)
+    pole = 1.0 / (2 * math.pi * abs(gains["vref"]) * (LOAD_F + output_filter_f()))
     shape = 1.0 / (1.0 + (frequency / pole) ** 2)
     by_source = {name: density * shape for name, density in by_source.items()}
     return NoiseResult(frequency, sum(by_source.values()), by_source, gains)

@@ -78,7 +78,7 @@ def test_drawn_cells_are_those_with_a_layout_in_the_configuration(tmp_path):
 
 
 def test_only_extracted_runs_take_rshunt():
-    assert "rshunt=1e12" in sim.options("extracted")
+    assert "rshunt=1e13" in sim.options("extracted")
     assert "rshunt" not in sim.options("schematic")
     assert "method=gear" in sim.options("schematic")
 

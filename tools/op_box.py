@@ -86,7 +86,7 @@ def deck(process, passives, temp, vdd, code=32):
     nodeset = f"{reference.NODESET} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
     return f"""arnbg operating point, {process} {passives}, {temp:g} C, {vdd:g} V, code {code}
 {reference.corner_libs(process, res, cap, hbt)}
-.option reltol=1e-4 method=gear rshunt=1e12
+.option reltol=1e-4 method=gear rshunt=1e13
 .temp {temp}
 {reference.cells()}
 
