@@ -34,7 +34,7 @@ xpbias pbias vg vdd vdd sg13_hv_pmos w=2u l=10u
 xnbias pbias pbias vss vss sg13_hv_nmos w=2u l=10u
 
 * No start-up here: the operating point is solved from the running state.
-.nodeset v(a)=0.7 v(b)=0.7 v(vg)={vdd-1.3} v(o1)=1.1
+.nodeset v(a)=0.7 v(b)=0.7 v(vg)={vdd-1.3} v(o1)=1.1 v(xa.hold)=0
 
 .control
 set num_threads=1

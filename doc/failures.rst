@@ -265,6 +265,62 @@ slow_cold_crossed sweep and the two samples that had stopped without
 rshunt all ran (the same decks run by hand), and so did every run of the
 signoff run that followed.
 
+Every bench with and without rshunt
+-----------------------------------
+
+Once po and the clamp nodes had DC paths of their own, every bench of
+``signoff/arnbg.toml`` was run at tt, schematic, once with rshunt=1e12, once
+with 1e13 and once without (``signoff sim`` of the same benches on copies of
+the configuration that differ only in ``[spice]``). Every bench solved
+without rshunt, and the rows moved as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18
+
+   * - Row at tt
+     - rshunt=1e12
+     - rshunt=1e13
+     - none
+   * - vref_typical
+     - 0.599857 V
+     - 0.599841 V
+     - 0.599840 V
+   * - tc, worst supply
+     - 0.885 ppm/C
+     - 0.908 ppm/C
+     - 0.908 ppm/C
+   * - tc_typical
+     - 0.793 ppm/C
+     - 0.805 ppm/C
+     - 0.816 ppm/C
+   * - psrr_min, psrr_10k
+     - 41.136 dB, 54.606 dB
+     - 41.135 dB, 54.605 dB
+     - 41.135 dB, 54.605 dB
+   * - loop margins
+     - 61.974 deg, 14.695 dB
+     - 61.976 deg, 14.695 dB
+     - 61.976 deg, 14.695 dB
+   * - startup, dip_recovery
+     - 10.890 us, 9.380 us
+     - 10.889 us, 9.379 us
+     - 10.889 us, 9.379 us
+   * - noise_model_lf
+     - not run
+     - 0.11 %
+     - 5.6e6 %
+
+At 1e12 the shunt moved VREF by 17 uV, against the 10 uV that counts as
+harmless, so the project's options now carry rshunt=1e13: 1 uV on VREF and
+at most 0.011 ppm/C on the TC at tt, and 2 and 3 uV on VREF at slow_cold and
+slow_cold_crossed, -40 C (vref bench; the trim bench at those corners was
+stopped before it finished, so the cold TC was not compared). The shunt stays for the extracted ring of
+dummy bipolars described above. Without any shunt the model's noise blew up:
+its amplifier block runs open loop with fixed inputs, and o1 then rests on
+femtoampere leakages of the hold switches. That node is inside the loop in
+the reference itself, whose own noise run gave the same figure either way.
+
 Trimmed TC over mismatch, and what the sizing for it broke
 -----------------------------------------------------------
 
