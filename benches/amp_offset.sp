@@ -14,9 +14,10 @@ rt3 trim3 vss 1k
 rt4 trim4 vss 1k
 rt5 trim5 sup 1k
 
-* Amplifier, the mirror it drives and the core it senses. The squarer and
-* the start-up are left out, so the mirror's other outputs get loads of
-* their own at the voltages they see in the reference.
+* Amplifier, the mirror it drives, the core it senses and the start-up. The
+* squarer is left out, so the mirror's ib and i2b outputs get loads of their
+* own at the voltages they see in the reference. Without the start-up, 10 of
+* 30 mismatch samples solved to the core's zero-current state.
 xq a b2 vss arnbg_qarray
 xr a b b2 s0 s1 s2 l3 l4 l5 vref vss arnbg_rnet
 xsw vdd vss trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5 arnbg_trimsw
@@ -24,17 +25,17 @@ xm vdd vss vg a b vref ib i2b tail sense vcn arnbg_mirror
 xa vdd vss a b vg tail vcn o1 arnbg_amp
 cload vref vss 2p
 
-* ib, i2b and sense loads: NMOS diodes that stand in for the squarer and the start-up
+xs vdd vss vg sense b o1 ib arnbg_startup
+
+* ib and i2b loads: NMOS diodes that stand in for the squarer
 xnib ib ib vss vss sg13_hv_nmos w=16u l=40u
 xni2b i2b i2b vss vss sg13_hv_nmos w=8u l=40u
-xnsense sense sense vss vss sg13_hv_nmos w=2u l=10u
 
 * Q3's cascode bias, one unit from vg
 xpbias pbias vg vdd vdd sg13_hv_pmos w=2u l=10u
 xnbias pbias pbias vss vss sg13_hv_nmos w=2u l=10u
 
-* No start-up here: the operating point is solved from the running state.
-.nodeset v(a)=0.7 v(b)=0.7 v(vg)={vdd-1.3} v(o1)=1.1 v(xa.hold)=0
+.nodeset v(a)=0.7 v(b)=0.7 v(vg)={vdd-1.3} v(o1)=1.1 v(xa.hold)=0 v(xs.gs)=0.05
 
 .control
 set num_threads=1

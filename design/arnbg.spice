@@ -15,15 +15,15 @@ xs vdd vss vg sense b o1 ib arnbg_startup
 xsq vdd vss ib iin i2b isq arnbg_squarer
 xc vdd vss vg a iin isq vref arnbg_curv
 
-* Output filter, 15 pF in three units (5625 um2 per MIM device at most). Above
+* Output filter, 18 pF in three units (5625 um2 per MIM device at most). Above
 * the loop's crossover the mirror and k Isq carry supply ripple straight into
 * R3, and with the 2 pF load alone PSRR fell to 29.7 dB near 500 kHz (tt,
 * rppd wcs, npn wcs, -40 C, 3.0 V, code 63). The output needs 4.6 time
-* constants of R3 and the filter to settle to 1 %, so at 20 pF the start-up
-* took 21.5 us at slow_cold_crossed, 105 C, 3.0 V; at
-* 15 pF 18.0 us, with a least PSRR of 40.2 dB (fast_hot, -40 C, 3.0 V,
-* code 63).
-xcf_1 vref vss cap_cmim w=58u l=58u
-xcf_2 vref vss cap_cmim w=58u l=58u
-xcf_3 vref vss cap_cmim w=58u l=58u
+* constants of R3 and the filter to settle to 1 %, so the start-up sets the
+* size: at 20 pF it took 21.5 us at slow_cold_crossed, 105 C, 3.0 V, and at
+* 18 pF 18.7 us, with a least PSRR of 40.1 dB (fast_hot, -40 C, 3.0 V,
+* code 63). At 15 pF the least PSRR was 39.0 dB with the drawn squarer.
+xcf_1 vref vss cap_cmim w=63u l=63u
+xcf_2 vref vss cap_cmim w=63u l=63u
+xcf_3 vref vss cap_cmim w=63u l=63u
 .ends arnbg

@@ -284,3 +284,121 @@ row. These cases, and one about the model itself, are covered here.
      - The model's own trimmed TC is a row at every corner, and the planted
        fault i2b_mirror_1ib names it.
      - the project's model_tc row; the faults check of signoff/arnbg.toml
+
+The drawn core and the model
+----------------------------
+
+A review of what landed after the first cut ran the whole box again: five MOS
+corners, all four pairings of rppd and npn corners, both capacitor corners,
+-40, 27 and 105 C, 3.0 and 3.6 V, codes 0 to 63, three ramp times and three
+dip depths. The lock now holds the loop and PSRR rows at codes 0, 32 and 63.
+Figures in the failing-case column are the review's own runs; figures in the
+covered-by column name ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - 43.1 degrees and 9.31 dB at code 0 (ff, rppd wcs, cap bcs, npn wcs,
+       -40 C, 3.6 V). Lower G2 raises the gain at b.
+     - breaks the loop rows at codes a part takes
+     - A 23 kohm rppd zero in series with the 29 pF on o1, drawn as four
+       MIM units.
+     - loop_phase_margin and loop_gain_margin at codes 0, 32 and 63: 56.8
+       degrees and 13.3 dB at worst over the locked corners (signoff run);
+       56.8 degrees and 13.2 dB over the 40 crossings (``make crossings``)
+   * - 20
+     - VREF peaks at 1.88 V on a 10 us ramp and at 1.14 V after a dip to
+       1.5 V. The injection leaves o1 above its operating point.
+     - overstresses what the output feeds
+     - For dips, a hold in the amplifier, driven by a replica mirror output
+       that loses compliance before the loop does, shorts the inputs and ties
+       o1 to its load's level. The ramp's overshoot is not mended at its
+       cause. The output filter of finding 22 holds its peak.
+     - vref_peak and vref_peak_dip: 0.637 V after the ramp (startup bench,
+       locked corners, 18 pF) and 0.643 V after the dip (signoff run, 15 pF)
+   * - 21
+     - psrr_10k 45.8 dB at ss, rppd bcs, npn wcs, 105 C, 3.0 V, set by
+       xnbias with 7 mV of saturation margin, and 37.7 dB at code 63.
+     - breaks psrr_10k at other codes and for part of a lot
+     - The bias sinks hang from a new node nd, and a follower drives n2 from
+       it, so they keep 0.43 V of margin. The 2IB sink was retuned for the
+       law error.
+     - psrr_10k at codes 0, 32 and 63, 53.9 dB at worst; psrr_mismatch over
+       30 samples at slow_cold, 105 C, 3.0 V, 60.4 dB at worst (signoff sim,
+       drawn cells extracted)
+   * - 22
+     - 34.8 dB near 300 kHz at rppd wcs, -40 C, 3.0 V, and 30.7 dB at code
+       63.
+     - supply ripple reaches the output
+     - Pb was in triode at code 63. The k diodes are 10u by 10u, and the top
+       cell has an 18 pF output filter. Q3's cascode, in triode at code 63,
+       was widened and its bias lowered.
+     - psrr_min, the least PSRR from 10 Hz to 10 MHz, at codes 0, 32 and 63:
+       40.1 dB at worst at the locked corners. At the crossings it stays open
+       in ``signoff/pending`` with three recorded filter sizes.
+   * - 23
+     - po and nc carry attoamperes once the start-up is released, so the
+       cold operating point depends on the sweep that reached it.
+     - an undefined state in silicon
+     - xpopu holds po at vdd. nc sits where the off cascode follows mid.
+     - every bench at tt with rshunt at 1e12, at 1e13 and without
+       ("Design failures"); the project's rshunt is now 1e13
+   * - 24
+     - A trim switch sees 3.60 V from gate to body at 3.6 V, and the pin
+       voltage from gate to source while the core is off.
+     - breaks the part over its life
+     - Bits 0 to 4 drive their switch gates through dividers, bit 5 through
+       a diode clamp. The squarer follower's drain, which then read 3.60 V,
+       hangs two PMOS diodes under vdd.
+     - vgs_max over every hv gate oxide, settled and through a ramp with the
+       pins at 3.6 V before vdd: 3.16 V at worst (vgs_ramp bench, locked
+       corners, schematic)
+   * - 25
+     - Neither the locked corners nor the old crossings paired rppd wcs with
+       npn wcs or bcs with bcs.
+     - rows pass in CI and fail on silicon
+     - tools/crossings.py writes all 40 pairings, and ``make crossings`` runs
+       them outside CI.
+     - "Crossings" (doc)
+   * - 26
+     - 39.8 uA at code 63 at ff, rppd bcs, npn wcs, 105 C, 3.6 V, and trim
+       pins drawing 0.87 to 2.42 uA against their pulls.
+     - budget
+     - None for the edges. The datasheet gives the supply current over the
+       box and the codes (31.9 uA typical), and each pin's current, from
+       runs.
+     - supply_current_box (printed, not gating); the datasheet's supply
+       table
+   * - 27
+     - Of the records behind tc_mismatch, one met the row and one never ran
+       the trim over mismatch; two of amp_offset_sigma's came from older
+       runs.
+     - the product's 30 ppm/C fails for some parts
+     - Both rows ran again over 30 samples. tc_mismatch gave 34.1 ppm/C
+       before the last repairs and 33.9 ppm/C on the kept design, and those
+       two records with the 44.8 ppm/C one are what the row now names.
+       amp_offset_sigma gave 0.234 mV.
+     - tc_mismatch and amp_offset_sigma, open in ``signoff/pending`` with
+       their records
+   * - 28
+     - The environment, the corner names, the settled reading, readings in
+       millivolts, unwritable folders and the verdicts of ``make test``.
+     - a user reads a wrong figure
+     - Each case mended as the issue asks.
+     - tests of each case (test_make, test_sim, test_trim, test_model)
+   * - 29
+     - False comments on the pair's inversion and margin, IB, xnbias, the
+       trim pulls and k Isq, and an ABAB order that puts R1A's and R1B's
+       centroids 2.4 um apart.
+     - comments mislead the next designer
+     - The comments were corrected against the box runs named beside them.
+       The resistor row is common-centroid (R1A and R1B ABBA around R3 and
+       the G2 legs).
+     - the rnet configuration's rows on the new extraction

@@ -502,7 +502,7 @@ bcs, npn wcs, 105 C, 3.0 V, code 63 from 45.1 to 58.9 dB, which confirmed
 the first cause.
 
 Fix: the k diodes and xnkout are 10u by 10u, which takes Isq down to 0.55 V
-(58.5 dB at that point), and the top cell has a 15 pF output filter in three
+(58.5 dB at that point), and the top cell has an 18 pF output filter in three
 MIM units. With 10 pF the least PSRR was 37.8 to 40.9 dB, and with 20 pF it
 was 42.0 dB, but 20 pF made the start-up too slow (see "Start-up lengthened
 by the output filter"). Two other fixes were run and dropped: an RC filter on the k mirror's
@@ -510,8 +510,11 @@ gate (2 Mohm, 3 pF) slowed the start-up to 43 us, and a capacitor from vg to
 vdd made the least PSRR worse. The psrr bench at the five locked corners,
 3.0, 3.3 and 3.6 V, -40, 27 and 105 C, codes 0, 32 and 63, now gives a least
 PSRR of 40.2 dB (fast_hot, -40 C, 3.3 V, code 63) and psrr_10k of 53.7 dB at
-worst (signoff sim, schematic). That leaves the least PSRR 0.2 dB of margin
-before the layout's parasitics.
+worst with a 15 pF filter (signoff sim, schematic). With the drawn squarer
+extracted the same run gave 39.05 dB, so the filter grew to 18 pF: 40.13 dB
+at fast_hot, -40 C, 3.0 V, code 63 (psrr bench at every locked corner, -40 C,
+code 63, drawn cells extracted). At the crossings the least PSRR stays under
+40 dB at some points and is kept open in ``signoff/pending``.
 
 Start-up overshoot
 ------------------
@@ -593,8 +596,10 @@ ib for some microseconds, which charged the filter faster and hid this
 wide settled n2 6 us sooner but left the figure at 21.5 us, which ruled out
 the squarer.
 
-Fix: the filter is 15 pF, three MIM units. The startup bench at the locked
-corners gives 18.0 us at that point and the least PSRR is 40.2 dB.
+Fix: the filter is 18 pF, three MIM units. With 15 pF the startup bench at
+the locked corners gave 18.0 us at that point, but the least PSRR with the
+drawn squarer fell to 39.05 dB. At 18 pF the startup bench gives 18.7 us
+there (drawn cells extracted), and the least PSRR 40.13 dB.
 
 Loop margin at code 0
 ---------------------
@@ -669,6 +674,16 @@ Run without rshunt, the startup and dip benches at tt, 105 C, 3.6 V lost
 their operating point. The two inner nodes of bit 5's diode clamp were held
 only by leakage once the pin was low. Fix: a 5 Mohm rhigh across each of the
 two lower diodes. Both benches then solve without rshunt.
+
+Offset bench at the zero-current state
+--------------------------------------
+
+With rshunt at 1e13 the amp_offset bench gave no figure for 10 of its 30
+mismatch samples (``signoff sim signoff/arnbg.toml amp_offset``). The bench
+left the start-up out, and those samples solved to the core's zero-current
+state, with a and b at 25 uV and vg 0.4 V under vdd. At 1e12 the shunt's own
+current had been enough to leave that state. Fix: the bench now holds
+arnbg_startup, as the reference does, and all 30 samples run.
 
 Test and tool failures met on the way
 -------------------------------------

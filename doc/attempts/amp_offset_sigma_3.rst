@@ -34,3 +34,14 @@ samples, about 13 %.
 What else this sizing broke, from "tc_mismatch, attempt 3: the kept sizing":
 no locked row, since every one was met at all five corners. tc_mismatch
 itself is missed at 44.8 ppm/C at 3 sigma over 30 samples.
+
+After the review's repairs (the compensation zero, the amplifier's hold, the
+start-up's po pull-up), with the same pair, loads and compensation, and with
+the amp_offset bench now holding the start-up:
+
+Run::
+
+    signoff sim signoff/arnbg.toml amp_offset -j 3
+
+Result: all 30 samples ran, offset_27_mv sigma 0.234 mV. amp_offset_sigma is
+still missed against 0.18 mV.

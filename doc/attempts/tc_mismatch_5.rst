@@ -14,7 +14,7 @@ Result: all 30 samples ran. tc 1.02 to 30.75 ppm/C, mean 8.96 ppm/C, sigma
 30 ppm/C. Missed.
 
 The spread comes from flat errors that the one-temperature trim turns into
-slope: the amplifier's offset (0.29 mV sigma at its input, about 9 ppm/C for
+slope: the amplifier's offset (0.23 mV sigma at its input, about 9 ppm/C for
 each sigma), the mirror's ratios and the bipolars' IS spread through the
 squarer. The review's own seeds gave the same picture (mean 11.9, sigma 8.6
 ppm/C). The specification's second trim temperature, which measures the
