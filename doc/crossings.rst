@@ -62,10 +62,16 @@ temperature and supply points (and the three codes where they apply).
      - 39.3
      - 0.5940 to 0.6071, 28.4 to 36.6
 
-Every row these benches hold is met at every pairing but one. The least
-PSRR from 10 Hz to 10 MHz falls under 40 dB at 38 of the 480 points, all at
--40 C and code 63, the lowest 39.02 dB at x_ff_rw_nw_cb, 3.0 V.
-It is kept open in ``signoff/pending`` with its three recorded filter sizes.
+Every row these benches hold is met at every pairing but one. With the
+15 pF filter the least PSRR from 10 Hz to 10 MHz fell under 40 dB at 38 of
+the 480 points, all at -40 C and code 63, the lowest 39.02 dB at
+x_ff_rw_nw_cb, 3.0 V. With the kept 18 pF the psrr bench was run again at
+all 40 pairings, -40 C, 3.0 and 3.6 V, code 63 (``signoff sim
+tools/crossings.toml psrr``, drawn cells extracted): the least PSRR there is
+40.10 dB at x_ff_rw_nw_cb, 3.0 V, so the row is met at the crossings too,
+with 0.1 dB of margin. The other 400 points were not run again with 18 pF.
+They gave at least 40 dB with 15 pF, and a larger filter from vref to vss
+takes ripple out of the output at every frequency above its pole.
 The loop's least margins sit at code 0, -40 C and 3.6 V with npn wcs and cap
 bcs (56.8 degrees at x_ff_rb_nw_cb, 13.2 dB at x_ff_rw_nw_cb), where the
 compensation zero keeps them well above 45 degrees and 10 dB.

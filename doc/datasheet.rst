@@ -105,142 +105,141 @@ them.
    * - Output after trim, error from 0.600 V
      - 27 C, every corner, 3.0, 3.3 and 3.6 V, trimmed at 3.3 V
      - ±0.5 %
-     - -0.171 % (slow_cold_crossed, 3.0 V)
+     - -0.185 % (slow_cold_crossed, 3.0 V)
      - extracted core
      - sign-off
    * - Box TC after trim
      - -40 to 105 C, every corner, 3.0, 3.3 and 3.6 V, nominal matching
      - at most 30 ppm/C
-     - 9.8 ppm/C (slow_cold, 3.0 V)
+     - 9.9 ppm/C (slow_cold, 3.0 V)
      - extracted core
      - sign-off
    * - Box TC after trim, typical (stretch)
      - tt
      - at most 15 ppm/C
-     - 2.0 ppm/C
+     - 0.8 ppm/C
      - extracted core
      - sign-off
    * - Output sigma before trim
      - code 32, tt, 30 mismatch samples
      - at most 2 %
-     - 0.96 %
+     - 1.05 %
      - extracted core
      - sign-off
    * - PSRR at 10 kHz
-     - every corner, -40, 27 and 105 C, 3.0, 3.3 and 3.6 V
+     - every corner, -40, 27 and 105 C, 3.0, 3.3 and 3.6 V, codes 0, 32 and 63
      - at least 45 dB
-     - 45.9 dB (slow_cold, 105 C, 3.0 V)
+     - 53.9 dB (fast_hot, 105 C, 3.6 V, code 63)
      - extracted core
      - sign-off
    * - PSRR at 10 MHz (stretch)
      - as above
      - at least 30 dB
-     - 55.3 dB (slow_cold, 105 C, 3.0 V)
+     - 75.5 dB (fast_hot_crossed, 105 C, 3.0 V, code 63)
      - extracted core
      - sign-off
    * - Settling to 1 % after a 10 us supply ramp
      - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - at most 20 us
-     - 14.8 us (slow_cold_crossed, -40 C, 3.3 V)
+     - 18.7 us (slow_cold_crossed, 105 C, 3.0 V), 18 pF filter, ``signoff sim signoff/arnbg.toml startup``
      - extracted core
      - sign-off
    * - Supply current
      - tt
      - at most 75 uA
-     - 31.3 uA
+     - 31.9 uA
      - extracted core
      - sign-off
    * - Model against transistors after trim
      - tt, every temperature point from -40 to 105 C, at the transistors'
        code
      - at most 1 mV
-     - 0.070 mV (105 C)
+     - 0.011 mV
      - model and extracted core
      - sign-off
    * - Output at code 32, typical
      - tt
      - 0.588 to 0.612 V
-     - 0.6000 V
+     - 0.5998 V
      - extracted core
      - sign-off
    * - Output at code 32, every corner
      - every corner
      - 0.576 to 0.624 V
-     - 0.5947 to 0.6075 V
+     - 0.5943 to 0.6072 V
      - extracted core
      - sign-off
    * - Trim range below and above code 32
      - 27 C, every corner
      - at least 10 %
-     - 10.95 % below, 10.58 % above (slow_cold)
+     - 10.96 % below, 10.58 % above (slow_cold)
      - extracted core
      - sign-off
    * - Settling after a 10 us ramp, mismatch
      - tt, -40 and 105 C, 30 samples
      - at most 20 us
-     - 13.9 us (105 C)
+     - 11.1 us (105 C)
      - extracted core
      - sign-off
    * - Loop phase margin
-     - every corner, -40, 27 and 105 C
+     - every corner, -40, 27 and 105 C, codes 0, 32 and 63
      - at least 45 deg
-     - 49.2 deg (fast_hot, -40 C)
+     - 56.8 deg (fast_hot_crossed, -40 C, code 0)
      - extracted core
      - sign-off
    * - Loop gain margin
-     - every corner, -40, 27 and 105 C
+     - every corner, -40, 27 and 105 C, codes 0, 32 and 63
      - at least 10 dB
-     - 10.9 dB (fast_hot, -40 C)
+     - 13.3 dB (fast_hot, -40 C, code 0)
      - extracted core
      - sign-off
    * - Squarer law error, of 2IB
      - \|Iin\| up to 4IB, every corner
      - at most 5 %
-     - 0.92 % (fast_hot)
+     - 1.28 % (fast_hot)
      - extracted squarer
      - sign-off
    * - Largest trim step (project)
      - 27 C, every corner
      - at most 2.5 mV
-     - 2.22 mV (fast_hot_crossed)
+     - 2.23 mV (fast_hot_crossed)
      - extracted core
      - sign-off
    * - Squarer error, Iin 1.2IB to 3.2IB (project)
      - every corner
      - at most 1 %
-     - 0.87 % (slow_cold)
+     - 0.65 % (slow_cold)
      - extracted squarer
      - sign-off
    * - Largest gate voltage of an hv device (project)
      - settled and through a supply ramp with the trim pins at 3.6 V, every
        corner, -40 and 105 C, 3.0 and 3.6 V
      - at most 3.3 V
-     - 3.60 V, missed (squarer follower xnf, gate to drain,
-       slow_cold_crossed, 105 C, 3.6 V)
+     - 3.16 V (xpib, gate to drain, settled, fast_hot, 105 C, 3.6 V)
      - extracted core
      - sign-off
    * - Settled start-up current into the core (project)
      - every corner, -40 and 105 C, 3.0 and 3.6 V
      - at most 1 nA
-     - 0.32 nA (fast_hot_crossed, 105 C, 3.6 V)
+     - 0.051 nA (fast_hot_crossed, 105 C, 3.6 V)
      - extracted core
      - sign-off
    * - Amplifier offset sigma (project)
      - tt, 27 C, 30 samples
      - at most 0.18 mV
-     - 0.294 mV, missed
-     - schematic amplifier and mirror, extracted array and network
+     - 0.234 mV, missed, ``signoff sim signoff/arnbg.toml amp_offset``
+     - schematic amplifier, mirror and start-up, extracted array and network
      - sign-off
    * - Box TC after trim over mismatch (project)
      - tt, 3.3 V, 30 samples, mean plus 3 sigma
      - at most 30 ppm/C
-     - 44.8 ppm/C, missed
+     - 33.9 ppm/C, missed
      - extracted core
      - sign-off
    * - Model's own TC after its trim (project)
      - every corner
      - at most 30 ppm/C
-     - 10.7 ppm/C (slow_cold)
+     - 10.1 ppm/C (slow_cold)
      - model
      - sign-off
    * - Model noise against the transistors', 0.1 to 10 Hz (project)
@@ -252,24 +251,46 @@ them.
    * - Model noise against the transistors', 10 Hz to 100 kHz (project)
      - tt
      - within 20 %
-     - +3.1 %
+     - +8.0 %
      - model and extracted core
      - sign-off
    * - Recovery within 1 % after a dip to 1.5 V (project)
      - 10 us dip, 1 us edges, every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - at most 20 us
-     - 15.2 us (slow_cold_crossed, 105 C, 3.0 V)
+     - 12.5 us (slow_cold_crossed, 105 C, 3.6 V)
      - extracted core
      - sign-off
+   * - Highest VREF after a dip to 1.5 V (project)
+     - as above
+     - at most 0.66 V
+     - 0.634 V (fast_hot_crossed, 105 C, 3.6 V)
+     - extracted core
+     - ``signoff sim signoff/arnbg.toml psrr dip vgs_ramp``
+   * - Highest VREF after a 10 us supply ramp (project)
+     - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
+     - at most 0.66 V
+     - 0.637 V (fast_hot_crossed, 105 C, 3.6 V)
+     - extracted core
+     - ``signoff sim signoff/arnbg.toml startup``
+   * - Least PSRR from 10 Hz to 10 MHz (project)
+     - every corner, -40, 27 and 105 C, 3.0, 3.3 and 3.6 V, codes 0, 32 and 63
+     - at least 40 dB
+     - 40.1 dB (fast_hot, -40 C, 3.0 V, code 63)
+     - extracted core
+     - ``signoff sim signoff/arnbg.toml psrr dip vgs_ramp``
+   * - PSRR at 10 kHz over mismatch (project)
+     - slow_cold, 105 C, 3.0 V, code 32, 30 samples, every sample
+     - at least 45 dB
+     - 60.4 dB (15 pF filter)
+     - extracted core
+     - ``signoff sim signoff/arnbg.toml psrr amp_offset``
 
 Two of the project's own rows are not met, and both stand as unmet after three
-recorded sizings (listed in ``signoff/pending``). The TC after trim over
-mismatch is 44.8 ppm/C at 3 sigma, so a production part trimmed once at 27 C
-can leave the 30 ppm/C of the specification, which its binding TC row holds
-with nominal matching only. The amplifier's offset, 0.294 mV sigma and about
-9 ppm/C of slope for each sigma after the trim, is one part of that spread.
-Each matched group's share was tabled on an earlier sizing and not rerun on
-the kept one ("Mismatch and the trimmed TC").
+recorded attempts (listed in ``signoff/pending``). The TC after trim over
+mismatch is 33.9 ppm/C at 3 sigma (mean 9.0, sigma 8.3 ppm/C), so a production
+part trimmed once at 27 C can leave the 30 ppm/C of the specification, which
+its binding TC row holds with nominal matching only. The amplifier's offset,
+0.234 mV sigma, is one part of that spread.
 
 Further figures
 ---------------
@@ -294,22 +315,14 @@ Further figures
      - tt, 27 C, at 10 Hz, 1 kHz, 100 kHz
      - 2.59 uV/rtHz, 409 nV/rtHz, 290 nV/rtHz
      - extracted core, ``signoff sim signoff/arnbg.toml noise --corner tt``
-   * - Highest VREF after a dip to 1.5 V
-     - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
-     - 1.054 V (slow_cold, 105 C, 3.3 V), 0.94 V at tt
-     - extracted core, sign-off (dip bench)
    * - Lowest VREF during the dip
-     - as above
-     - 0.373 V (slow_cold, 105 C)
-     - extracted core, sign-off (dip bench)
-   * - Lowest PSRR, 1 Hz to 100 MHz
-     - tt, 27 C, 3.3 V; slow_cold, 105 C, 3.0 V
-     - 36.8 dB at 355 kHz; 37.2 dB at 316 kHz
-     - extracted core, ``make plots``
-   * - Highest VREF during start-up
-     - slow_cold_crossed, -40 C, 3.3 V, 10 us ramp
-     - about 1.13 V
-     - extracted core, ``make plots``
+     - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
+     - 0.389 V (slow_cold, 105 C, 3.0 V)
+     - extracted core, ``signoff sim signoff/arnbg.toml psrr dip vgs_ramp``
+   * - Supply current over the box
+     - every corner, -40, 27 and 105 C, 3.0 and 3.6 V, codes 0, 32 and 63
+     - 25.0 to 39.6 uA, 27.9 to 35.3 uA at tt (table below)
+     - extracted core, ``signoff sim signoff/arnbg.toml psrr dip vgs_ramp idd``
    * - VREF sensitivity to the amplifier's offset
      - tt, 27 C
      - -5.46 V/V
@@ -322,6 +335,48 @@ In that run the amplifier gives 48 % of the noise power from 0.1 to 10 Hz and
 61 % from 10 Hz to 100 kHz, mostly from its input pair. The mirror gives
 another 48 % of the low band, most of it from its b outputs, and the rppd
 network 14 % of the high band.
+
+Supply current
+--------------
+
+The supply current grows with the code, because a higher code switches more
+of the PTAT leg's conductance in and the core runs at more current. Over the
+box it runs from 25.0 to 39.6 uA, against a budget of about 37 uA that the
+typical part keeps (31.9 uA at code 32, tt, 27 C, 3.3 V in the supply current
+row, whose bench ties trim5 to the supply, so that its clamp current is
+counted). The table gives
+the range over -40, 27 and 105 C and 3.0 and 3.6 V at each locked corner
+(idd bench, ``signoff sim signoff/arnbg.toml psrr dip vgs_ramp idd``, drawn
+cells extracted). The trim pins' own currents are in "Operating conditions".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Code 0, uA
+     - Code 32, uA
+     - Code 63, uA
+   * - tt
+     - 27.9 to 30.0
+     - 30.7 to 31.4
+     - 33.4 to 35.3
+   * - slow_cold
+     - 31.7 to 33.9
+     - 34.5 to 35.1
+     - 37.4 to 39.6
+   * - fast_hot
+     - 25.0 to 27.0
+     - 27.7 to 28.4
+     - 30.3 to 31.9
+   * - slow_cold_crossed
+     - 25.0 to 27.0
+     - 27.7 to 28.4
+     - 30.2 to 31.9
+   * - fast_hot_crossed
+     - 31.7 to 33.9
+     - 34.5 to 35.1
+     - 37.4 to 39.6
 
 Trim
 ----

@@ -341,8 +341,8 @@ covered-by column name ours.
        cell has an 18 pF output filter. Q3's cascode, in triode at code 63,
        was widened and its bias lowered.
      - psrr_min, the least PSRR from 10 Hz to 10 MHz, at codes 0, 32 and 63:
-       40.1 dB at worst at the locked corners. At the crossings it stays open
-       in ``signoff/pending`` with three recorded filter sizes.
+       40.1 dB at worst at the locked corners, and 40.1 dB at the 80
+       crossing points (-40 C, code 63) where 15 pF had missed.
    * - 23
      - po and nc carry attoamperes once the start-up is released, so the
        cold operating point depends on the sweep that reached it.

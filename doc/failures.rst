@@ -513,8 +513,8 @@ PSRR of 40.2 dB (fast_hot, -40 C, 3.3 V, code 63) and psrr_10k of 53.7 dB at
 worst with a 15 pF filter (signoff sim, schematic). With the drawn squarer
 extracted the same run gave 39.05 dB, so the filter grew to 18 pF: 40.13 dB
 at fast_hot, -40 C, 3.0 V, code 63 (psrr bench at every locked corner, -40 C,
-code 63, drawn cells extracted). At the crossings the least PSRR stays under
-40 dB at some points and is kept open in ``signoff/pending``.
+code 63, drawn cells extracted), and 40.10 dB at the crossing points where
+15 pF had missed ("Crossings").
 
 Start-up overshoot
 ------------------
