@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -111,7 +112,8 @@ def test_sim_into_an_unwritable_folder_gives_one_line(target, output, tmp_path):
 
     assert done.returncode != 0
     assert "Traceback" not in done.stderr
-    ours = [line for line in done.stderr.splitlines() if not line.startswith("make:")]
+    # make's own lines read "make:" or, when make test runs this test, "make[1]:"
+    ours = [line for line in done.stderr.splitlines() if not re.match(r"make(\[\d+\])?: ", line)]
     assert len(ours) == 1
     assert ours[0].startswith(f"sim: cannot make the run folder {folder}/build/{output}/")
 
