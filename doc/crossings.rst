@@ -12,11 +12,11 @@ x_ff_rw_nw_cb is ff MOS, rppd wcs, npn wcs and cap bcs.
 ``make crossings`` (outside CI) runs the squarer, loop, psrr, vref and
 startup benches at every pairing, at -40 and 105 C and 3.0 and 3.6 V, and the
 loop and psrr benches at codes 0, 32 and 63 too, with the drawn qarray, rnet
-and squarer extracted. The last run was made with the 15 pF output filter;
-the kept design has 18 pF, which raises the least PSRR and lengthens the
-start-up (see "Design failures"). In that run the startup bench was stopped
-after 12 of its 160 points, so the start-up is not covered here, and the
-figures below are the other four benches.
+and squarer extracted. The squarer, loop, psrr and vref benches ran with the
+15 pF output filter. The kept design has 18 pF, which raises the least PSRR
+and lengthens the start-up (see "Design failures"), so the startup bench ran
+with 18 pF, and so did the psrr bench again at the points where 15 pF had
+missed.
 
 Each cell gives the worst over the eight pairings of passives and the four
 temperature and supply points (and the three codes where they apply).
@@ -75,3 +75,13 @@ takes ripple out of the output at every frequency above its pole.
 The loop's least margins sit at code 0, -40 C and 3.6 V with npn wcs and cap
 bcs (56.8 degrees at x_ff_rb_nw_cb, 13.2 dB at x_ff_rw_nw_cb), where the
 compensation zero keeps them well above 45 degrees and 10 dB.
+
+The startup bench at all 40 pairings, -40 and 105 C, 3.0 and 3.6 V, with
+18 pF (``signoff sim tools/crossings.toml startup``), misses two rows that
+the locked corners hold. Settling takes 20.47 us at x_sf_rw_nb_cw and
+20.41 us at x_sf_rw_nw_cw, 105 C, 3.0 V, against 20 us, and VREF peaks above
+0.66 V at five fs points at 3.6 V, at most 0.676 V at x_fs_rw_nw_cb, -40 C.
+The start-up leak stays under 0.052 nA. Both misses are kept open in
+``signoff/pending``. The first comes from the output filter's settling and
+the second from the start-up's injection into o1, whose cause is not mended
+("Design failures").

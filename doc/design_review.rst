@@ -322,7 +322,8 @@ covered-by column name ours.
        o1 to its load's level. The ramp's overshoot is not mended at its
        cause. The output filter of finding 22 holds its peak.
      - vref_peak and vref_peak_dip: 0.637 V after the ramp (startup bench,
-       locked corners, 18 pF) and 0.643 V after the dip (signoff run, 15 pF)
+       locked corners, 18 pF) and 0.634 V after the dip. At five fs crossing
+       points the ramp's peak reaches 0.676 V, open in ``signoff/pending``.
    * - 21
      - psrr_10k 45.8 dB at ss, rppd bcs, npn wcs, 105 C, 3.0 V, set by
        xnbias with 7 mV of saturation margin, and 37.7 dB at code 63.
@@ -366,7 +367,8 @@ covered-by column name ours.
      - rows pass in CI and fail on silicon
      - tools/crossings.py writes all 40 pairings, and ``make crossings`` runs
        them outside CI.
-     - "Crossings" (doc)
+     - "Crossings" (doc). The start-up's settling and peak miss at a few
+       crossing points and are open in ``signoff/pending``.
    * - 26
      - 39.8 uA at code 63 at ff, rppd bcs, npn wcs, 105 C, 3.6 V, and trim
        pins drawing 0.87 to 2.42 uA against their pulls.
