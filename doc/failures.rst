@@ -700,6 +700,14 @@ Test and tool failures met on the way
   form were lost. Committed test inputs are ASCII ``.txt``.
 - ``signoff sim`` runs eight processes unless told otherwise, which starved
   the runs beside it. Every run here passes ``-j``.
+- After the amplifier's hold went in, the psrr bench lost its operating
+  point at slow_cold, code 32, 105 C, 3.3 V (signoff run), and the offset
+  bench solved 12 of 30 samples to the core's zero state. Every bench's
+  nodeset now starts hold at 0 V, its running value, which cured the psrr
+  point; the offset bench also needed the start-up (above).
+- Two tests of make's one-line errors failed under ``make test`` on a clean
+  clone (``.ci/run``), because make prefixes its own lines with ``make[1]:``
+  when it runs inside make. The tests now take both forms as make's own.
 
 Sweep readings to 1 uV
 ----------------------

@@ -2,7 +2,8 @@
 """Region and gate stress of every MOS device in the reference over the whole box.
 
 Solves the settled operating point of the whole reference at each trim code asked for
-(code 32 unless told) and each MOS corner with both passive sets, at -40, 27 and 105 C and at 3.0 and 3.6 V, and prints, for each
+(code 32 unless told) and each MOS corner with both passive sets, at -40, 27 and 105 C
+and at 3.0 and 3.6 V, with the sign-off's rshunt, and prints, for each
 device, its least saturation margin |vds| - |vdsat| and its largest gate-source or
 gate-drain voltage (the gate rating's measure), each with the point where it occurs. Devices whose
 design intent is triode (switches, resistor-connected devices) are named in TRIODE and
@@ -83,14 +84,13 @@ def deck(process, passives, temp, vdd, code=32):
         probes.append(f"let p{index}_gm = @{path}[gm]")
         nodes = " ".join(f"$&v({terminals[t]})" if terminals[t] not in ("vss",) else "0" for t in "dgsb")
         probes.append(f"echo device {label} $&p{index}_vds $&p{index}_vdss $&p{index}_ids $&p{index}_gm {nodes}")
-    nodeset = f"{reference.NODESET} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
     return f"""arnbg operating point, {process} {passives}, {temp:g} C, {vdd:g} V, code {code}
 {reference.corner_libs(process, res, cap, hbt)}
-.option reltol=1e-4 method=gear rshunt=1e13
+.option {reference.EXTRACTED_OPTIONS}
 .temp {temp}
 {reference.cells()}
 
-{reference.harness(f"dc {vdd}", reference.code_pins(code), nodeset)}
+{reference.harness(f"dc {vdd}", reference.code_pins(code), reference.command_nodeset(vdd))}
 
 .control
 set num_threads=1
