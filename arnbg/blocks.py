@@ -308,7 +308,7 @@ xnl_3 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 xnl_4 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 xnl_5 isql isql 0 0 sg13_hv_nmos w=2u l=10u
 
-xm vdd 0 vg a b vref ib i2b tail sense vcn arnbg_mirror"""
+xm vdd 0 vg a b vref ib i2b tail sense vcn vc arnbg_mirror"""
     vectors = " ".join(MIRROR_VECTORS)
     control = f"""dc temp {SWEEP}
 wrdata mirror_sweep.txt {vectors}
@@ -428,7 +428,7 @@ def mirror_noise(vdd, master, volts):
                   f"h{node} out{node} 0 vm{node} 1"]
         if node in ("a", "b", "vref", "ib", "i2b"):
             runs.append((node, f"out{node}", "vdd"))
-    lines.append("xm vdd 0 vg a b vref ib i2b tail sense vcn arnbg_mirror")
+    lines.append("xm vdd 0 vg a b vref ib i2b tail sense vcn vc arnbg_mirror")
     return Noise("mirror", "\n".join(lines), runs)
 
 

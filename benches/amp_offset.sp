@@ -21,11 +21,11 @@ rt5 trim5 sup 1k
 xq a b2 vss arnbg_qarray
 xr a b b2 s0 s1 s2 l3 l4 l5 vref vss arnbg_rnet
 xsw vdd vss trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5 arnbg_trimsw
-xm vdd vss vg a b vref ib i2b tail sense vcn arnbg_mirror
+xm vdd vss vg a b vref ib i2b tail sense vcn vc arnbg_mirror
 xa vdd vss a b vg tail vcn o1 arnbg_amp
 cload vref vss 2p
 
-xs vdd vss vg sense b o1 ib arnbg_startup
+xs vdd vss vg sense b o1 ib vc arnbg_startup
 
 * ib and i2b loads: NMOS diodes that stand in for the squarer
 xnib ib ib vss vss sg13_hv_nmos w=16u l=40u

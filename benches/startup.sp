@@ -31,12 +31,11 @@ let dvbe_op = v(xdut.b) - v(xdut.b2)
 echo vref_final = $&vref_op
 echo dvbe_v = $&dvbe_op
 
-* Settled start-up current into the core: the pulls on vg and b and the
-* injection into o1
+* Settled start-up current into the core: the pulls on vg, b and vc, the
+* steering pair's branch into o1 and the precharge of ib
 let leak = abs(@n.xdut.xs.xnp_1.nsg13_hv_nmos[ids]) + abs(@n.xdut.xs.xnp_2.nsg13_hv_nmos[ids])
-let leak = leak + abs(@n.xdut.xs.xnb.nsg13_hv_nmos[ids])
-let leak = leak + abs(@n.xdut.xs.xpo_1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xs.xpo_2.nsg13_hv_pmos[ids])
-let leak = leak + abs(@n.xdut.xs.xpo_3.nsg13_hv_pmos[ids]) + abs(@n.xdut.xs.xpo_4.nsg13_hv_pmos[ids])
+let leak = leak + abs(@n.xdut.xs.xnb.nsg13_hv_nmos[ids]) + abs(@n.xdut.xs.xnvcp.nsg13_hv_nmos[ids])
+let leak = leak + abs(@n.xdut.xs.xpsa.nsg13_hv_pmos[ids])
 let leak = leak + abs(@n.xdut.xs.xpib.nsg13_hv_pmos[ids])
 let leak_na = leak * 1e9
 echo leak_na = $&leak_na

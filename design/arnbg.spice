@@ -7,9 +7,9 @@ xr a b b2 s0 s1 s2 l3 l4 l5 vref vss arnbg_rnet
 xsw vdd vss trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5 arnbg_trimsw
 
 * loop
-xm vdd vss vg a b vref ib i2b tail sense vcn arnbg_mirror
+xm vdd vss vg a b vref ib i2b tail sense vcn vc arnbg_mirror
 xa vdd vss a b vg tail vcn o1 arnbg_amp
-xs vdd vss vg sense b o1 ib arnbg_startup
+xs vdd vss vg sense b o1 ib vc arnbg_startup
 
 * curvature term
 xsq vdd vss ib iin i2b isq arnbg_squarer

@@ -1,5 +1,5 @@
 * arnbg_mirror: core current mirror, cascoded outputs on vg
-.subckt arnbg_mirror vdd vss vg a b vref ib i2b tail sense vcn
+.subckt arnbg_mirror vdd vss vg a b vref ib i2b tail sense vcn vc
 
 * Unit device is w=2u l=10u at about 1 uA: 1.26 V source-gate drop, 0.57 V
 * overdrive at tt. Cascodes are unit devices, bodies on their sources. Every
@@ -75,7 +75,8 @@ xms sense vg vdd vdd sg13_hv_pmos w=6u l=30u
 * a whole source-gate drop and vc sits high enough for xnvc. As units, xnvc
 * had no margin at ss, 105 C, 3.0 V. Least margins over the five MOS corners
 * with both passive sets, -40, 27 and 105 C, 3.0 and 3.6 V, codes 0, 32 and
-* 63: mirror outputs 0.34 V, xnvc 0.30 V, xmbias 0.25 V.
+* 63: mirror outputs 0.34 V, xnvc 0.30 V, xmbias 0.25 V. vc is a port because
+* the start-up pulls it down while it runs, before the bias chain has current.
 xmbias vcn vg vdd vdd sg13_hv_pmos w=6u l=30u
 xnbias2 vcn vcn nbias vss sg13_hv_nmos w=2u l=10u
 xnbias nbias nbias vss vss sg13_hv_nmos w=2u l=10u

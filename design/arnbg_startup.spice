@@ -1,5 +1,5 @@
 * arnbg_startup: current-mode start-up of the core
-.subckt arnbg_startup vdd vss vg sense b o1 ib
+.subckt arnbg_startup vdd vss vg sense b o1 ib vc
 
 * Bootstrap through 1.44 Mohm of rppd, the core's own resistor, so it moves
 * with the core current over the rppd corners: 1.85 to 2.80 uA, 2.1 to 2.6
@@ -13,36 +13,56 @@ xnp_1 vg gs vss vss sg13_hv_nmos w=2u l=10u
 xnp_2 vg gs vss vss sg13_hv_nmos w=2u l=10u
 xnb b gs vss vss sg13_hv_nmos w=2u l=10u
 
-* Injection into o1, four copies of the current that xno_1,2 draw. The
-* amplifier's second stage then carries the start, so o1 is already near its
-* operating point when the pulls let go and the core does not park at part
-* current. Four copies, not two, since the compensation capacitor on o1 grew
-* with the amplifier's pair (see arnbg_amp). One more copy precharges the
-* squarer's ib node, which otherwise charges 8,400 um2 of sink gate from one
-* mirror output after the release. The cascode gate sits at mid, 1.5 to
-* 1.8 V, which keeps xno's drain under 1.4 V and xnoc's gate within 1.7 V of
-* po when po rises to 3.5 V.
+* Pull on the mirror's cascode bias, half a bootstrap through its two PMOS
+* diodes, so the output cascodes conduct as soon as the master does. Without
+* it vc waits near vdd for the bias chain's own current, which comes with the
+* core, and the outputs start 1.5 us late at slow NMOS, 105 C, 3.0 V.
+xnvcp vc gs vss vss sg13_hv_nmos w=2u l=20u
+
+* Injection into o1, ended at o1's own level. Eight bootstrap currents (four
+* copies of po) are the tail of a PMOS pair that steers them into o1 while o1
+* is below vr and into vss above it, so o1 climbs fast and stops near its
+* operating point even while the second stage still waits for vcn. One more
+* copy precharges the squarer's ib node (8,400 um2 of sink gate). The
+* cascode gate sits at mid, 1.5 to 1.8 V, which keeps xno's drain under
+* 1.4 V and xnoc's gate within 1.7 V of po when po rises to 3.5 V.
 xno_1 nc gs vss vss sg13_hv_nmos w=2u l=10u
 xno_2 nc gs vss vss sg13_hv_nmos w=2u l=10u
 xnoc po mid nc vss sg13_hv_nmos w=2u l=10u
 xpo po po vdd vdd sg13_hv_pmos w=2u l=10u
-xpo_1 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
-xpo_2 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
-xpo_3 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
-xpo_4 o1 po vdd vdd sg13_hv_pmos w=2u l=10u
+xpo_1 st po vdd vdd sg13_hv_pmos w=2u l=10u
+xpo_2 st po vdd vdd sg13_hv_pmos w=2u l=10u
+xpo_3 st po vdd vdd sg13_hv_pmos w=2u l=10u
+xpo_4 st po vdd vdd sg13_hv_pmos w=2u l=10u
 xpib ib po vdd vdd sg13_hv_pmos w=2u l=10u
 
-* Once released, xno is off and nothing else sets po, so it drifted by
-* attoamperes (2.0 V to 2.4 V over 90 us at ss, -40 C, 3.0 V without rshunt)
-* and the injection copies could turn on again. xpopu holds po at vdd. In
-* saturation it passes about 10 nA, which the start-up's microamperes do not
-* notice. nc then sits where the off cascode xnoc follows mid.
+* Steering pair, wide and short for a narrow transition; bodies on vdd, since
+* a well on st would forward-bias xpsa's drain once st falls after release.
+xpsa o1 o1 st vdd sg13_hv_pmos w=20u l=2u
+xpsb vss vr st vdd sg13_hv_pmos w=20u l=2u
+
+* Once released, the tail copies are off and st would float; xpstu, like
+* xpopu, passes about 10 nA, which xpsb takes, since vr sits below o1.
+xpstu st vg vdd vdd sg13_hv_pmos w=0.3u l=100u
+
+* o1's level: the second stage is 12u by 40u NMOS at one mirror unit, and vr
+* is a 22u by 40u diode carrying two bootstrap currents, which puts the end
+* of the injection within the spread that the output filter holds (see
+* "Start-up overshoot" in the design failures). xpvr, a sixth of a unit from
+* vg, keeps vr at a subthreshold VGS once released, so xpsb's gate to body
+* and xpor's gate to drain stay within 3.3 V.
+xpor vr po vdd vdd sg13_hv_pmos w=2u l=10u
+xnr vr vr vss vss sg13_hv_nmos w=22u l=40u
+xpvr vr vg vdd vdd sg13_hv_pmos w=1u l=30u
+
+* Once released, xno is off and nothing else sets po, so xpopu holds po at
+* vdd. In saturation it passes about 10 nA, which the start-up's microamperes
+* do not notice. nc then sits where the off cascode xnoc follows mid.
 xpopu po mid vdd vdd sg13_hv_pmos w=0.3u l=50u
 
 * Release: the sense unit mirrored six times into gs. The start-up lets go at
 * 30 to 50 % of the core current, and settled xnrel can sink 2.3 times the
-* bootstrap, so it sits in triode and holds gs at 43 to 76 mV. The pulls and
-* the injection then leak 0.33 nA at most (fast_hot_crossed, 105 C, 3.6 V).
+* bootstrap, so it sits in triode and holds gs at 43 to 76 mV.
 xnsn sense sense vss vss sg13_hv_nmos w=2u l=10u
 xnrel_1 gs sense vss vss sg13_hv_nmos w=2u l=10u
 xnrel_2 gs sense vss vss sg13_hv_nmos w=2u l=10u
@@ -55,4 +75,6 @@ xnrel_6 gs sense vss vss sg13_hv_nmos w=2u l=10u
 xwgs gs vss cparasitic c=5f
 xwmid mid vss cparasitic c=5f
 xwpo po vss cparasitic c=5f
+xwst st vss cparasitic c=5f
+xwvr vr vss cparasitic c=5f
 .ends arnbg_startup

@@ -77,11 +77,13 @@ bcs (56.8 degrees at x_ff_rb_nw_cb, 13.2 dB at x_ff_rw_nw_cb), where the
 compensation zero keeps them well above 45 degrees and 10 dB.
 
 The startup bench at all 40 pairings, -40 and 105 C, 3.0 and 3.6 V, with
-18 pF (``signoff sim tools/crossings.toml startup``), misses two rows that
-the locked corners hold. Settling takes 20.47 us at x_sf_rw_nb_cw and
-20.41 us at x_sf_rw_nw_cw, 105 C, 3.0 V, against 20 us, and VREF peaks above
-0.66 V at five fs points at 3.6 V, at most 0.676 V at x_fs_rw_nw_cb, -40 C.
-The start-up leak stays under 0.052 nA. Both misses are kept open in
-``signoff/pending``. The first comes from the output filter's settling and
-the second from the start-up's injection into o1, whose cause is not mended
-("Design failures").
+18 pF (``signoff sim tools/crossings.toml startup``) first missed two rows
+that the locked corners held: settling took 20.47 us at x_sf_rw_nb_cw,
+105 C, 3.0 V, and VREF peaked at 0.676 V at x_fs_rw_nw_cb, -40 C, 3.6 V.
+With the start-up's injection ended at o1's level and the pull on the
+mirror's cascode bias ("Start-up overshoot" in the design failures) the same
+run gives settling within 19.998 us (x_sf_rw_nb_cw, 105 C, 3.0 V) and a peak
+of at most 0.657 V (x_fs_rb_nw_cb, 105 C, 3.6 V) at all 160 points, and a
+settled start-up leak under 0.089 nA. Both rows are met, by 2 ns and 3 mV:
+the slowest points have cap wcs and the highest peaks cap bcs, so the output
+filter sets both, and they keep no margin for the cells still to be drawn.

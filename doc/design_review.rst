@@ -319,11 +319,14 @@ covered-by column name ours.
      - overstresses what the output feeds
      - For dips, a hold in the amplifier, driven by a replica mirror output
        that loses compliance before the loop does, shorts the inputs and ties
-       o1 to its load's level. The ramp's overshoot is not mended at its
-       cause. The output filter of finding 22 holds its peak.
-     - vref_peak and vref_peak_dip: 0.637 V after the ramp (startup bench,
-       locked corners, 18 pF) and 0.634 V after the dip. At five fs crossing
-       points the ramp's peak reaches 0.676 V, open in ``signoff/pending``.
+       o1 to its load's level. For the ramp, the injection is steered into o1
+       only while o1 is below a replica of its operating level, and the
+       start-up pulls the mirror's cascode bias so the outputs start with the
+       master ("Start-up overshoot" in the design failures).
+     - vref_peak and vref_peak_dip at the locked corners (startup and dip
+       benches); vref_peak and startup at all 160 crossing points: 0.657 V
+       and 19.998 us at worst (``signoff sim tools/crossings.toml startup``),
+       met with almost no margin while the 18 pF filter trades them.
    * - 21
      - psrr_10k 45.8 dB at ss, rppd bcs, npn wcs, 105 C, 3.0 V, set by
        xnbias with 7 mV of saturation margin, and 37.7 dB at code 63.
@@ -367,8 +370,8 @@ covered-by column name ours.
      - rows pass in CI and fail on silicon
      - tools/crossings.py writes all 40 pairings, and ``make crossings`` runs
        them outside CI.
-     - "Crossings" (doc). The start-up's settling and peak miss at a few
-       crossing points and are open in ``signoff/pending``.
+     - "Crossings" (doc). After the start-up's repair its settling and peak
+       are met at every crossing point.
    * - 26
      - 39.8 uA at code 63 at ff, rppd bcs, npn wcs, 105 C, 3.6 V, and trim
        pins drawing 0.87 to 2.42 uA against their pulls.

@@ -522,21 +522,58 @@ Start-up overshoot
 In the start-up run of ``make plots`` at slow_cold_crossed, -40 C, 3.3 V the
 output reached about 1.13 V 2 us after the supply ramp ended, and the review
 found 1.88 V at fs, rppd bcs, npn wcs, -40 C, 3.6 V. The injection into o1
-runs until the release, and by then o1 is about 0.1 V above its operating
-point (0.855 V against 0.758 V at fast_hot_crossed, 105 C, 3.6 V). The
-second stage then sinks about three times the master current, and every
-mirror output drives that into R3.
+runs until the release, and by then o1 is above its operating point. With
+the 18 pF filter and the hold the peak was 0.637 V at the locked corners but
+0.676 V at x_fs_rw_nw_cb, -40 C, 3.6 V (``signoff sim tools/crossings.toml
+startup``). Saved waveforms at that point show the cause: o1 reaches 1.07 V
+at 8.5 us against its final 0.839 V, because the second stage cannot sink
+through its cascode until vcn is up, so nothing stops the injection; once
+vcn comes, vdd - vg reaches 1.75 V against 1.27 V and every mirror output
+runs at about twice its current into R3.
 
-Not mended at its cause. The 15 pF output filter, added for supply
-rejection, holds the peak to 0.654 V at that corner (startup bench at the
-locked corners, schematic, with the amplifier's hold), within the 0.66 V of
-the vref_peak row by only 6 mV. A clamp
-that stopped the injection at a replica of o1's level, a follower from four
-12u by 40u diodes, removed the overshoot, but at ss, rppd wcs, npn bcs,
-cap wcs, -40 C, 3.0 V VREF was still at 0.568 V 20 us after the ramp.
-Pull-downs of 2.4 Mohm on the clamp's nodes took so much of the start-up's
-current that the core could rest at part current, and the operating point at
--40 C no longer converged.
+A one-sided clamp, the injection's eight bootstrap currents steered by a
+PMOS pair into o1 below a replica level vr and into vss above it, ends the
+injection at o1's own level. The replica is a 12u by 40u-type NMOS diode
+carrying two bootstrap currents. The level is a trade that the output filter
+sets, because o1, on 29 pF, moves by only 10 to 15 mV/us once released:
+left low, the core approaches from part current and R3 with the filter
+settles late; left high, the mirror overshoots. Over all 160 crossing points
+(schematic, ``signoff sim tools/crossings.toml startup``, with a full
+bootstrap pulling vc and before xpvr and xpstu below), a 12u diode gave a
+peak of 0.693 V and settling of 16.3 us, 24u gave 0.645 V and 21.5 us, and
+36u gave 0.621 V and 24.6 us. The bootstrap, (vdd - VGS) over 1.44 Mohm,
+is about a quarter larger at 3.6 V than at 3.0 V, which is why the high
+peaks sit at 3.6 V and the slow starts at 3.0 V. A two-sided clamp (an NMOS
+pair sinking from o1 above vr) left the core at part current (0.2 V) in
+three of four sizings at the two points tried (x_fs_rb_nw_cb, 105 C, 3.6 V
+and x_sf_rw_nb_cw, 105 C, 3.0 V) and was dropped.
+
+A second cause of late starts came out of the same waveforms: the mirror's
+cascode bias vc waits near vdd until the bias chain has current, so at
+x_sf_rw_nb_cw, 105 C, 3.0 V the outputs started 1.5 us after the master.
+The start-up now pulls vc with half a bootstrap current (xnvcp).
+
+Fix: the steering pair, a 22u by 40u replica and the pull on vc (2u by
+20u). Over the
+160 crossing points the peak is at most 0.657 V (x_fs_rb_nw_cb, 105 C,
+3.6 V) and settling at most 19.998 us (x_sf_rw_nb_cw, 105 C, 3.0 V), both
+met with almost no margin; the output filter trades them, which the next
+issue's supply-rejection repairs are meant to undo.
+
+The steering pair's tail node st floats once released
+-----------------------------------------------------
+
+With the pair in place the vgs_ramp bench read 3.44 V gate to drain on the
+tail copies at slow_cold, -40 C, 3.6 V: once the copies are off nothing set
+st, and the sign-off's rshunt pulled it to 0.16 V. Fix: xpstu, a 0.3u by
+100u PMOS from vg, passes 15 to 23 nA into st, which xpsb takes to vss since
+vr (0.47 to 0.72 V released) sits below o1; 0.05 nA at most reaches o1
+(tools/op_box.py, code 32). A first pull-up with its gate on mid passed
+110 nA at fast_hot, 105 C, and the 0.32 nA that reached o1 moved VREF by
+153 uV. xpvr, a sixth of a unit from vg into the replica, keeps vr up once
+released, so xpsb's gate to body and xpor's gate to drain stay under 3.2 V.
+With and without rshunt the startup and vref benches at the locked corners
+now read the same settling and peaks and VREF within 3 uV.
 
 Amplifier hold for supply dips
 ------------------------------

@@ -30,9 +30,10 @@ PASSIVES = {"lowr": ("bcs", "wcs", "wcs"), "highr": ("wcs", "bcs", "bcs"), "typ"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # Devices meant to run out of saturation: trim switches (on or off), the start-up's
-# released pulls and injection, which rest off, its release devices, its bootstrap diode
-# and po's pull-up, and the amplifier's hold switches with the sink and pull-up of hold.
-TRIODE = re.compile(r"^xsw\.|^xs\.xn(p_|b$|o_|oc$|rel_|d$)|^xs\.xpo|^xa\.xn(hin|ho|hs)$|^xa\.xphu$")
+# released pulls, injection and steering pair, which rest off, its release devices, its
+# bootstrap diode and po's pull-up, and the amplifier's hold switches with the sink and
+# pull-up of hold.
+TRIODE = re.compile(r"^xsw\.|^xs\.xn(p_|b$|vcp$|o_|oc$|rel_|d$)|^xs\.xp(o|s[ab]$)|^xa\.xn(hin|ho|hs)$|^xa\.xphu$")
 
 
 def subckts():

@@ -121,15 +121,16 @@ feeds its clamp, 0.76 uA at tt and 0.26 to 1.77 uA at the corners (pins bench,
 | arnbg_qarray | 3x3 sites of nine npn13G2 each: Q1 the centre (9), Q2 the eight around it (72) | a b2 vss |
 | arnbg_rnet | R1A, R1B, the always-on G2 leg with three series segments, three switched legs, R3 | a b b2 s0 s1 s2 l3 l4 l5 vref vss |
 | arnbg_trimsw | six hv NMOS switches driven from the pins, pulls to code 32 | vdd vss trim0 trim1 trim2 trim3 trim4 trim5 s0 s1 s2 b2 l3 l4 l5 |
-| arnbg_mirror | diode master, cascoded outputs, cascode biases, vg-to-vdd capacitor | vdd vss vg a b vref ib i2b tail sense vcn |
+| arnbg_mirror | diode master, cascoded outputs, cascode biases, vg-to-vdd capacitor | vdd vss vg a b vref ib i2b tail sense vcn vc |
 | arnbg_amp | PMOS input pair, second stage sinking the master through an NMOS cascode | vdd vss inp inn vg tail vcn o1 |
-| arnbg_startup | bootstrap, pulls on vg and b, injection into o1 and ib, current-mode release | vdd vss vg sense b o1 ib |
+| arnbg_startup | bootstrap, pulls on vg, b and vc, injection into o1 ended at o1's level, precharge of ib, current-mode release | vdd vss vg sense b o1 ib vc |
 | arnbg_squarer | four-transistor translinear loop, IB bias, 2IB subtraction | vdd vss ib iin i2b isq |
 | arnbg_curv | Q3 (nine npn13G2) with its cascode, weight k = 1/5 into vref | vdd vss vg a iin isq vref |
 
 The amplifier gained vcn (its cascode bias) and o1 (its first-stage output, where the
-compensation capacitor sits and the start-up injects), and the start-up gained b, o1 and ib
-(the squarer's bias node, which it precharges).
+compensation capacitor sits and the start-up injects), the start-up gained b, o1, ib (the
+squarer's bias node, which it precharges) and vc, and the mirror gained vc (its output
+cascodes' gate bias, which the start-up pulls down while it runs).
 
 ## Set-up
 
