@@ -15,7 +15,7 @@ CELLS = ["arnbg_qarray", "arnbg_rnet", "arnbg_trimsw", "arnbg_mirror", "arnbg_am
          "arnbg_startup", "arnbg_squarer", "arnbg_curv", "arnbg"]
 
 # Start the operating point with the core running and the start-up released.
-NODESET = ".nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0"
+NODESET = ".nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0 v(xdut.xs.st)=1.1 v(xdut.xs.vr)=0.5"
 
 
 def corner_libs(process, res, cap, hbt, mismatch=False):

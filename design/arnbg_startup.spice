@@ -36,24 +36,25 @@ xpo_3 st po vdd vdd sg13_hv_pmos w=2u l=10u
 xpo_4 st po vdd vdd sg13_hv_pmos w=2u l=10u
 xpib ib po vdd vdd sg13_hv_pmos w=2u l=10u
 
-* Steering pair, wide and short for a narrow transition; bodies on vdd, since
-* a well on st would forward-bias xpsa's drain once st falls after release.
-xpsa o1 o1 st vdd sg13_hv_pmos w=20u l=2u
-xpsb vss vr st vdd sg13_hv_pmos w=20u l=2u
+* Steering pair, wide and short for a narrow transition. Wells on st: on
+* vdd, xpsa's 40 um2 of gate coupled the supply into o1, and the least PSRR
+* at code 0 read 39.8 dB against 42.7 dB (fast_hot, -40 C, 3.0 V).
+xpsa o1 o1 st st sg13_hv_pmos w=20u l=2u
+xpsb vss vr st st sg13_hv_pmos w=20u l=2u
 
-* Once released, the tail copies are off and st would float; xpstu, like
-* xpopu, passes about 10 nA, which xpsb takes, since vr sits below o1.
-xpstu st vg vdd vdd sg13_hv_pmos w=0.3u l=100u
+* Once released, the tail copies are off and st would float; xpstu passes 12
+* to 42 nA, which xpsb takes, since vr sits below o1: at most 0.13 nA reaches
+* o1, and st rests 8 to 434 mV above o1, so xpsa's drain junction stays off.
+xpstu st mid vdd vdd sg13_hv_pmos w=0.3u l=200u
 
 * o1's level: the second stage is 12u by 40u NMOS at one mirror unit, and vr
-* is a 22u by 40u diode carrying two bootstrap currents, which puts the end
-* of the injection within the spread that the output filter holds (see
-* "Start-up overshoot" in the design failures). xpvr, a sixth of a unit from
-* vg, keeps vr at a subthreshold VGS once released, so xpsb's gate to body
-* and xpor's gate to drain stay within 3.3 V.
+* is a 20u by 40u diode carrying two bootstrap currents, which ends the
+* injection within the spread that the output filter holds ("Start-up
+* overshoot" in the design failures). Once released, xpvr keeps vr at 0.38 to
+* 0.67 V, so xpor's gate to drain stays at 3.19 V at most.
 xpor vr po vdd vdd sg13_hv_pmos w=2u l=10u
-xnr vr vr vss vss sg13_hv_nmos w=22u l=40u
-xpvr vr vg vdd vdd sg13_hv_pmos w=1u l=30u
+xnr vr vr vss vss sg13_hv_nmos w=20u l=40u
+xpvr vr mid vdd vdd sg13_hv_pmos w=0.3u l=100u
 
 * Once released, xno is off and nothing else sets po, so xpopu holds po at
 * vdd. In saturation it passes about 10 nA, which the start-up's microamperes

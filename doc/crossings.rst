@@ -82,8 +82,9 @@ that the locked corners held: settling took 20.47 us at x_sf_rw_nb_cw,
 105 C, 3.0 V, and VREF peaked at 0.676 V at x_fs_rw_nw_cb, -40 C, 3.6 V.
 With the start-up's injection ended at o1's level and the pull on the
 mirror's cascode bias ("Start-up overshoot" in the design failures) the same
-run gives settling within 19.998 us (x_sf_rw_nb_cw, 105 C, 3.0 V) and a peak
-of at most 0.657 V (x_fs_rb_nw_cb, 105 C, 3.6 V) at all 160 points, and a
-settled start-up leak under 0.089 nA. Both rows are met, by 2 ns and 3 mV:
-the slowest points have cap wcs and the highest peaks cap bcs, so the output
-filter sets both, and they keep no margin for the cells still to be drawn.
+run gives a peak of at most 0.655 V (x_fs_rb_nw_cb, 105 C, 3.6 V) at all 160
+points and a settled start-up leak under 0.17 nA, but settling still takes
+20.26 us at x_sf_rw_nb_cw and 20.20 us at x_sf_rw_nw_cw, 105 C, 3.0 V. The
+slowest points have cap wcs and the highest peaks cap bcs, so the output
+filter sets both; the settling row stays open in ``signoff/pending`` with
+three recorded attempts.

@@ -55,9 +55,9 @@ Operating conditions
      - Note
    * - Supply vdd
      - 3.0 to 3.6 V
-     - sg13_hv gates are rated for 3.3 V; the trim switch gates see at most
-       2.88 V, but the squarer's follower sees up to 3.60 V while the core
-       starts (vgs_max, missed)
+     - sg13_hv gates are rated for 3.3 V; no gate oxide sees more than
+       3.19 V, settled or through a ramp with the trim pins at 3.6 V before
+       vdd (vgs_max, sign-off)
    * - Junction temperature
      - -40 to 105 C
      -
@@ -105,31 +105,31 @@ them.
    * - Output after trim, error from 0.600 V
      - 27 C, every corner, 3.0, 3.3 and 3.6 V, trimmed at 3.3 V
      - ±0.5 %
-     - -0.185 % (slow_cold_crossed, 3.0 V)
+     - -0.184 % (slow_cold_crossed, 3.0 V)
      - extracted core
      - sign-off
    * - Box TC after trim
      - -40 to 105 C, every corner, 3.0, 3.3 and 3.6 V, nominal matching
      - at most 30 ppm/C
-     - 9.9 ppm/C (slow_cold, 3.0 V)
+     - 10.2 ppm/C (fast_hot_crossed, 3.0 V)
      - extracted core
      - sign-off
    * - Box TC after trim, typical (stretch)
      - tt
      - at most 15 ppm/C
-     - 0.8 ppm/C
+     - 0.7 ppm/C
      - extracted core
      - sign-off
    * - Output sigma before trim
      - code 32, tt, 30 mismatch samples
      - at most 2 %
-     - 1.05 %
+     - 1.03 %
      - extracted core
      - sign-off
    * - PSRR at 10 kHz
      - every corner, -40, 27 and 105 C, 3.0, 3.3 and 3.6 V, codes 0, 32 and 63
      - at least 45 dB
-     - 53.9 dB (fast_hot, 105 C, 3.6 V, code 63)
+     - 54.2 dB (fast_hot, 105 C, 3.6 V, code 63)
      - extracted core
      - sign-off
    * - PSRR at 10 MHz (stretch)
@@ -141,7 +141,7 @@ them.
    * - Settling to 1 % after a 10 us supply ramp
      - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - at most 20 us
-     - 18.7 us (slow_cold_crossed, 105 C, 3.0 V), 18 pF filter, ``signoff sim signoff/arnbg.toml startup``
+     - 18.6 us (slow_cold_crossed, 105 C, 3.0 V)
      - extracted core
      - sign-off
    * - Supply current
@@ -178,7 +178,7 @@ them.
    * - Settling after a 10 us ramp, mismatch
      - tt, -40 and 105 C, 30 samples
      - at most 20 us
-     - 11.1 us (105 C)
+     - 12.0 us (105 C)
      - extracted core
      - sign-off
    * - Loop phase margin
@@ -215,13 +215,13 @@ them.
      - settled and through a supply ramp with the trim pins at 3.6 V, every
        corner, -40 and 105 C, 3.0 and 3.6 V
      - at most 3.3 V
-     - 3.16 V (xpib, gate to drain, settled, fast_hot, 105 C, 3.6 V)
+     - 3.19 V (xpor, gate to drain, settled, fast_hot_crossed, 105 C, 3.6 V)
      - extracted core
      - sign-off
    * - Settled start-up current into the core (project)
      - every corner, -40 and 105 C, 3.0 and 3.6 V
      - at most 1 nA
-     - 0.051 nA (fast_hot_crossed, 105 C, 3.6 V)
+     - 0.167 nA (fast_hot_crossed, 105 C, 3.0 V)
      - extracted core
      - sign-off
    * - Amplifier offset sigma (project)
@@ -233,7 +233,7 @@ them.
    * - Box TC after trim over mismatch (project)
      - tt, 3.3 V, 30 samples, mean plus 3 sigma
      - at most 30 ppm/C
-     - 33.9 ppm/C, missed
+     - 30.8 ppm/C, missed
      - extracted core
      - sign-off
    * - Model's own TC after its trim (project)
@@ -257,37 +257,37 @@ them.
    * - Recovery within 1 % after a dip to 1.5 V (project)
      - 10 us dip, 1 us edges, every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - at most 20 us
-     - 12.5 us (slow_cold_crossed, 105 C, 3.6 V)
+     - 12.7 us (slow_cold_crossed, 105 C, 3.6 V)
      - extracted core
      - sign-off
    * - Highest VREF after a dip to 1.5 V (project)
      - as above
      - at most 0.66 V
-     - 0.634 V (fast_hot_crossed, 105 C, 3.6 V)
+     - 0.631 V (fast_hot_crossed, 105 C, 3.6 V)
      - extracted core
-     - ``signoff sim signoff/arnbg.toml psrr dip vgs_ramp``
+     - sign-off
    * - Highest VREF after a 10 us supply ramp (project)
      - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - at most 0.66 V
      - 0.637 V (fast_hot_crossed, 105 C, 3.6 V)
      - extracted core
-     - ``signoff sim signoff/arnbg.toml startup``
+     - sign-off
    * - Least PSRR from 10 Hz to 10 MHz (project)
      - every corner, -40, 27 and 105 C, 3.0, 3.3 and 3.6 V, codes 0, 32 and 63
      - at least 40 dB
-     - 40.1 dB (fast_hot, -40 C, 3.0 V, code 63)
+     - 40.4 dB (fast_hot, -40 C, 3.3 V, code 63)
      - extracted core
-     - ``signoff sim signoff/arnbg.toml psrr dip vgs_ramp``
+     - sign-off
    * - PSRR at 10 kHz over mismatch (project)
      - slow_cold, 105 C, 3.0 V, code 32, 30 samples, every sample
      - at least 45 dB
-     - 60.4 dB (15 pF filter)
+     - 59.2 dB
      - extracted core
-     - ``signoff sim signoff/arnbg.toml psrr amp_offset``
+     - sign-off
 
 Two of the project's own rows are not met, and both stand as unmet after three
 recorded attempts (listed in ``signoff/pending``). The TC after trim over
-mismatch is 33.9 ppm/C at 3 sigma (mean 9.0, sigma 8.3 ppm/C), so a production
+mismatch is 30.8 ppm/C at 3 sigma (mean 9.4, sigma 7.1 ppm/C), so a production
 part trimmed once at 27 C can leave the 30 ppm/C of the specification, which
 its binding TC row holds with nominal matching only. The amplifier's offset,
 0.234 mV sigma, is one part of that spread.
@@ -427,7 +427,7 @@ Plots
 
 .. figure:: plots/startup.png
 
-   Start-up at the slowest corner of the sign-off run.
+   Start-up on a 10 us ramp at slow_cold_crossed, -40 C, 3.3 V (make plots).
 
 .. figure:: plots/noise.png
 

@@ -324,9 +324,11 @@ covered-by column name ours.
        start-up pulls the mirror's cascode bias so the outputs start with the
        master ("Start-up overshoot" in the design failures).
      - vref_peak and vref_peak_dip at the locked corners (startup and dip
-       benches); vref_peak and startup at all 160 crossing points: 0.657 V
-       and 19.998 us at worst (``signoff sim tools/crossings.toml startup``),
-       met with almost no margin while the 18 pF filter trades them.
+       benches); at all 160 crossing points (``signoff sim
+       tools/crossings.toml startup``) the peak is 0.655 V at worst, and
+       settling misses 20 us at two points (20.26 us), open in
+       ``signoff/pending`` with three recorded attempts: the 18 pF filter
+       trades the two.
    * - 21
      - psrr_10k 45.8 dB at ss, rppd bcs, npn wcs, 105 C, 3.0 V, set by
        xnbias with 7 mV of saturation margin, and 37.7 dB at code 63.
@@ -352,6 +354,8 @@ covered-by column name ours.
        cold operating point depends on the sweep that reached it.
      - an undefined state in silicon
      - xpopu holds po at vdd. nc sits where the off cascode follows mid.
+       The start-up's later steering pair brought two more such nodes, its
+       tail st and the replica vr; xpstu and xpvr hold them from mid.
      - every bench at tt with rshunt at 1e12, at 1e13 and without
        ("Design failures"); the project's rshunt is now 1e13
    * - 24
@@ -370,8 +374,9 @@ covered-by column name ours.
      - rows pass in CI and fail on silicon
      - tools/crossings.py writes all 40 pairings, and ``make crossings`` runs
        them outside CI.
-     - "Crossings" (doc). After the start-up's repair its settling and peak
-       are met at every crossing point.
+     - "Crossings" (doc). After the start-up's repair its peak is met at
+       every crossing point; its settling misses at two, open in
+       ``signoff/pending``.
    * - 26
      - 39.8 uA at code 63 at ff, rppd bcs, npn wcs, 105 C, 3.6 V, and trim
        pins drawing 0.87 to 2.42 uA against their pulls.
@@ -387,8 +392,9 @@ covered-by column name ours.
        runs.
      - the product's 30 ppm/C fails for some parts
      - Both rows ran again over 30 samples. tc_mismatch gave 34.1 ppm/C
-       before the last repairs and 33.9 ppm/C on the kept design, and those
-       two records with the 44.8 ppm/C one are what the row now names.
+       before the last repairs and 33.9 ppm/C after them, and those two
+       records with the 44.8 ppm/C one are what the row now names; with the
+       start-up's later repair it reads 30.8 ppm/C (sign-off run).
        amp_offset_sigma gave 0.234 mV.
      - tc_mismatch and amp_offset_sigma, open in ``signoff/pending`` with
        their records

@@ -553,27 +553,41 @@ cascode bias vc waits near vdd until the bias chain has current, so at
 x_sf_rw_nb_cw, 105 C, 3.0 V the outputs started 1.5 us after the master.
 The start-up now pulls vc with half a bootstrap current (xnvcp).
 
-Fix: the steering pair, a 22u by 40u replica and the pull on vc (2u by
-20u). Over the
-160 crossing points the peak is at most 0.657 V (x_fs_rb_nw_cb, 105 C,
-3.6 V) and settling at most 19.998 us (x_sf_rw_nb_cw, 105 C, 3.0 V), both
-met with almost no margin; the output filter trades them, which the next
-issue's supply-rejection repairs are meant to undo.
+Fix: the steering pair, a 20u by 40u replica and the pull on vc (2u by
+20u). Over the 160 crossing points VREF peaks at 0.655 V at most
+(x_fs_rb_nw_cb, 105 C, 3.6 V; 0.676 V before), and settling takes 20.26 us
+at x_sf_rw_nb_cw, 105 C, 3.0 V (20.47 us before), still over 20 us at two
+points: three recorded attempts (doc/attempts, crossings_startup 1 to 3)
+show the output filter trading the two, and the row stays open in
+``signoff/pending``. At the locked corners the startup bench gives 18.6 us
+and a peak of 0.637 V.
 
-The steering pair's tail node st floats once released
------------------------------------------------------
+The steering pair: floating tail, supply coupling and a lost operating point
+---------------------------------------------------------------------------
 
 With the pair in place the vgs_ramp bench read 3.44 V gate to drain on the
 tail copies at slow_cold, -40 C, 3.6 V: once the copies are off nothing set
-st, and the sign-off's rshunt pulled it to 0.16 V. Fix: xpstu, a 0.3u by
-100u PMOS from vg, passes 15 to 23 nA into st, which xpsb takes to vss since
-vr (0.47 to 0.72 V released) sits below o1; 0.05 nA at most reaches o1
-(tools/op_box.py, code 32). A first pull-up with its gate on mid passed
-110 nA at fast_hot, 105 C, and the 0.32 nA that reached o1 moved VREF by
-153 uV. xpvr, a sixth of a unit from vg into the replica, keeps vr up once
-released, so xpsb's gate to body and xpor's gate to drain stay under 3.2 V.
-With and without rshunt the startup and vref benches at the locked corners
-now read the same settling and peaks and VREF within 3 uV.
+st, and the sign-off's rshunt pulled it to 0.16 V. A PMOS from mid into st
+(0.3u by 50u) fixed that but passed 110 nA at fast_hot, 105 C, and the
+0.32 nA of it that reached o1 moved VREF by 153 uV. Taken from vg instead
+(0.3u by 100u, with a sixth-unit copy from vg holding vr), it passed 15 to
+23 nA, but the whole sign-off run then missed psrr_min, 39.78 dB at
+fast_hot_crossed, code 0, -40 C, 3.0 V: the pair's 40 um2 of gate on o1
+faced a well on vdd, and the two copies added gate on vg. The trim bench
+also lost its operating point at slow_cold_crossed in three runs.
+
+Fix: the pair's wells on st, and both holds from mid, xpstu (0.3u by 200u)
+into st and xpvr (0.3u by 100u) into vr. At fast_hot and fast_hot_crossed,
+-40 C, 3.0 V the least PSRR is then 42.7 dB at code 0 (39.8 dB with the
+wells on vdd) and 40.4 dB at code 63 (40.1 dB on the design before the
+pair). The trim bench at slow_cold_crossed, 3.0 V converges again, but the
+model bench's trimmed sweep at slow_cold stopped at its -40 C operating point
+("timestep too small" after singular-matrix warnings on the dummy ring's
+bipolars) in the whole sign-off run. The benches' shared nodeset now starts
+st at 1.1 V and vr at 0.5 V, their released levels, and the model bench
+then ran at all five corners (``signoff sim signoff/arnbg.toml model``). With and
+without rshunt the startup and vref benches at the locked corners read the
+same settling and peaks and VREF within 3 uV (run with the holds from vg).
 
 Amplifier hold for supply dips
 ------------------------------

@@ -38,41 +38,39 @@ and supply rejection and start-up at -40, 27 and 105 C.
 |---|---|---|---|---|
 | Output at code 32, typical | 0.588 to 0.612 V | 0.5998 V | tt | extracted core cells |
 | Output at code 32, every corner | 0.576 to 0.624 V | 0.6072 V | fast_hot_crossed | extracted core cells |
-| Output sigma before trim, 30 samples | at most 2 % | 1.05 % | tt | extracted core cells |
+| Output sigma before trim, 30 samples | at most 2 % | 1.03 % | tt | extracted core cells |
 | Supply current | at most 75 uA | 31.9 uA | tt | extracted core cells |
-| Output error after trim at 27 C | ±0.5 % | -0.185 % | slow_cold_crossed, 3.0 V | extracted core cells |
-| Box TC after trim, -40 to 105 C | at most 30 ppm/C | 9.9 ppm/C | slow_cold, 3.0 V | extracted core cells |
-| Box TC after trim, typical (stretch) | at most 15 ppm/C | 0.8 ppm/C | tt | extracted core cells |
+| Output error after trim at 27 C | ±0.5 % | -0.184 % | slow_cold_crossed, 3.0 V | extracted core cells |
+| Box TC after trim, -40 to 105 C | at most 30 ppm/C | 10.2 ppm/C | fast_hot_crossed, 3.0 V | extracted core cells |
+| Box TC after trim, typical (stretch) | at most 15 ppm/C | 0.7 ppm/C | tt | extracted core cells |
 | Trim range below and above code 32 | at least 10 % | 10.96 %, 10.58 % | slow_cold | extracted core cells |
 | Largest trim step (project row) | at most 2.5 mV | 2.23 mV | fast_hot_crossed | extracted core cells |
-| PSRR at 10 kHz, codes 0, 32 and 63 | at least 45 dB | 53.9 dB | fast_hot, 105 C, 3.6 V, code 63 | extracted core cells |
-| Least PSRR from 10 Hz to 10 MHz, codes 0, 32 and 63 (project row) | at least 40 dB | 40.1 dB | fast_hot, -40 C, 3.0 V, code 63 | extracted core cells |
-| PSRR at 10 kHz, 30 mismatch samples (project row) | at least 45 dB | 60.4 dB | slow_cold, 105 C, 3.0 V | extracted core cells |
-| Settling to 1 % after a 10 us ramp | at most 20 us | 18.7 us | slow_cold_crossed, 105 C, 3.0 V | extracted core cells |
-| Same, 30 mismatch samples | at most 20 us | 11.1 us | tt, 105 C | extracted core cells |
+| PSRR at 10 kHz, codes 0, 32 and 63 | at least 45 dB | 54.2 dB | fast_hot, 105 C, 3.6 V, code 63 | extracted core cells |
+| Least PSRR from 10 Hz to 10 MHz, codes 0, 32 and 63 (project row) | at least 40 dB | 40.4 dB | fast_hot, -40 C, 3.3 V, code 63 | extracted core cells |
+| PSRR at 10 kHz, 30 mismatch samples (project row) | at least 45 dB | 59.2 dB | slow_cold, 105 C, 3.0 V | extracted core cells |
+| Settling to 1 % after a 10 us ramp | at most 20 us | 18.6 us | slow_cold_crossed, 105 C, 3.0 V | extracted core cells |
+| Same, 30 mismatch samples | at most 20 us | 12.0 us | tt, 105 C | extracted core cells |
 | Highest VREF after the ramp (project row) | at most 0.66 V | 0.637 V | fast_hot_crossed, 105 C, 3.6 V | extracted core cells |
-| Settled start-up current into the core (project row) | at most 1 nA | 0.051 nA | fast_hot_crossed, 105 C, 3.6 V | extracted core cells |
+| Settled start-up current into the core (project row) | at most 1 nA | 0.167 nA | fast_hot_crossed, 105 C, 3.0 V | extracted core cells |
 | Loop phase margin, codes 0, 32 and 63 | at least 45 deg | 56.8 deg | fast_hot_crossed, -40 C, code 0 | extracted core cells |
 | Loop gain margin, codes 0, 32 and 63 | at least 10 dB | 13.3 dB | fast_hot, -40 C, code 0 | extracted core cells |
 | Squarer law error, of 2IB | at most 5 % | 1.28 % | fast_hot | extracted squarer |
 | Squarer error, Iin 1.2IB to 3.2IB (project row) | at most 1 % | 0.65 % | slow_cold | extracted squarer |
-| Largest voltage across an hv gate oxide, settled and through a ramp with the pins at 3.6 V (project row) | at most 3.3 V | 3.16 V | fast_hot, 105 C, 3.6 V (xpib, gate to drain) | extracted core cells |
-| Box TC after trim, 30 samples, 3 sigma (project row) | at most 30 ppm/C | 33.9 ppm/C, missed | tt, 3.3 V | extracted core cells |
+| Largest voltage across an hv gate oxide, settled and through a ramp with the pins at 3.6 V (project row) | at most 3.3 V | 3.19 V | fast_hot_crossed, 105 C, 3.6 V (xpor, gate to drain) | extracted core cells |
+| Box TC after trim, 30 samples, 3 sigma (project row) | at most 30 ppm/C | 30.8 ppm/C, missed | tt, 3.3 V | extracted core cells |
 | Amplifier offset sigma, 30 samples (project row) | at most 0.18 mV | 0.234 mV, missed | tt, 27 C | schematic (amplifier, mirror, start-up) with extracted array and network |
-| Model against transistors, after trim | at most 1 mV | 0.011 mV | tt | model on the extracted core cells' block runs, against the extracted core cells |
-| Model's own box TC after its trim (project row) | at most 30 ppm/C | 10.1 ppm/C | slow_cold | model |
+| Model against transistors, after trim | at most 1 mV | 0.004 mV | tt | model on the extracted core cells' block runs, against the extracted core cells |
+| Model's own box TC after its trim (project row) | at most 30 ppm/C | 10.2 ppm/C | slow_cold | model |
 | Model noise against the whole reference's, 0.1 to 10 Hz (project row) | within 20 % | +0.1 % | tt | model, extracted core cells |
-| Same, 10 Hz to 100 kHz (project row) | within 20 % | +8.0 % | tt | model, extracted core cells |
-| Back within 1 % after a 10 us dip of the supply to 1.5 V (project row) | at most 20 us | 12.5 us | slow_cold_crossed, 105 C, 3.6 V | extracted core cells |
-| Highest VREF after the dip (project row) | at most 0.66 V | 0.634 V | fast_hot_crossed, 105 C, 3.6 V | extracted core cells |
+| Same, 10 Hz to 100 kHz (project row) | within 20 % | +7.4 % | tt | model, extracted core cells |
+| Back within 1 % after a 10 us dip of the supply to 1.5 V (project row) | at most 20 us | 12.7 us | slow_cold_crossed, 105 C, 3.6 V | extracted core cells |
+| Highest VREF after the dip (project row) | at most 0.66 V | 0.631 V | fast_hot_crossed, 105 C, 3.6 V | extracted core cells |
 
-All but the PSRR, gate-oxide, start-up and dip rows come from one `signoff run
-signoff/arnbg.toml` of the kept design with a 15 pF output filter, which those rows do not
-see. The PSRR, gate-oxide, start-up and dip rows come from `signoff sim signoff/arnbg.toml
-psrr dip vgs_ramp` and `signoff sim signoff/arnbg.toml startup` with the kept 18 pF filter,
-drawn cells extracted. The
-mismatch PSRR row is from the psrr bench with the 15 pF filter, and the offset row from
-`signoff sim signoff/arnbg.toml amp_offset` once that bench held the start-up. `signoff/pending` lists what
+Every row comes from one `signoff run signoff/arnbg.toml` of the kept design (18 pF output
+filter, start-up with the injection ended at o1's level), drawn cells extracted, except the
+model's own box TC, whose slow_cold run lost its operating point at -40 C there; it comes from
+`signoff sim signoff/arnbg.toml model` once the benches' nodeset named the start-up's new nodes
+(slow_cold, 10.15 ppm/C; its other rows read the same in both runs). `signoff/pending` lists what
 is open, with the reason for each.
 
 Each drawn cell also passes its own configuration (`signoff/arnbg_qarray.toml` and so on:
@@ -85,8 +83,9 @@ kit DRC, LVS, extraction and one row on the extracted cell), each with SIGNOFF P
 | arnbg_rnet | R1B over R1A and R3 over R1A against their drawn values | at most 0.1 % | 0.0095 % | 24113 um2 |
 | arnbg_squarer | squarer error, Iin 1.2IB to 3.2IB | at most 1 % | 0.66 % | 62872 um2 |
 
-The output noise is 20.2 uV rms from 0.1 to 10 Hz and 87.8 uV rms from 10 Hz to 100 kHz at
-tt with the 15 pF filter (model bench of the same signoff run). The datasheet ("arnbg datasheet") has every row with its
+The output noise is 20.2 uV rms from 0.1 to 10 Hz and 84.5 uV rms from 10 Hz to 100 kHz at
+tt with the 18 pF filter (the whole reference's noise bench, run by the model bench of the same
+signoff run). The datasheet ("arnbg datasheet") has every row with its
 conditions, and the plots.
 
 Rows not met are listed in `signoff/pending`, which CI prints. The three sizings tried against
