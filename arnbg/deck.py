@@ -15,7 +15,9 @@ CELLS = ["arnbg_qarray", "arnbg_rnet", "arnbg_trimsw", "arnbg_mirror", "arnbg_am
          "arnbg_startup", "arnbg_squarer", "arnbg_curv", "arnbg"]
 
 # Start the operating point with the core running and the start-up released.
-NODESET = ".nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0 v(xdut.xs.st)=1.1 v(xdut.xs.vr)=0.5"
+NODESET = ".nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0"
+# The start-up's steering tail and replica at their released levels, for the model bench
+STARTUP_NODESET = " v(xdut.xs.st)=1.1 v(xdut.xs.vr)=0.5"
 
 
 def corner_libs(process, res, cap, hbt, mismatch=False):
@@ -238,20 +240,20 @@ def set_code(code, high):
     return "\n".join(f"alter vpin{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(6))
 
 
-def command_nodeset(vdd):
+def command_nodeset(vdd, extra=""):
     # In one mismatch sample of 30 a nodeset on a and b alone let a code's sweep
     # leave the working solution, so vg and o1 start near their working values too.
-    return f"{NODESET} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
+    return f"{NODESET}{extra} v(xdut.vg)={vdd - 1.3:.2f} v(xdut.o1)=1.1"
 
 
-def command_deck(title, header, netlist, vdd, body):
+def command_deck(title, header, netlist, vdd, body, nodeset_extra=""):
     """A deck of the whole reference at supply vdd, with body as its control lines."""
     return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT / 'design' / 'arnbg.spice'}
 
-{harness(f"dc {vdd}", pin_sources(), command_nodeset(vdd))}
+{harness(f"dc {vdd}", pin_sources(), command_nodeset(vdd, nodeset_extra))}
 
 .control
 set num_threads=1

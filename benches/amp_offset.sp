@@ -35,7 +35,7 @@ xni2b i2b i2b vss vss sg13_hv_nmos w=8u l=40u
 xpbias pbias vg vdd vdd sg13_hv_pmos w=2u l=10u
 xnbias pbias pbias vss vss sg13_hv_nmos w=2u l=10u
 
-.nodeset v(a)=0.7 v(b)=0.7 v(vg)={vdd-1.3} v(o1)=1.1 v(xa.hold)=0 v(xs.gs)=0.05 v(xs.st)=1.1 v(xs.vr)=0.5
+.nodeset v(a)=0.7 v(b)=0.7 v(vg)={vdd-1.3} v(o1)=1.1 v(xa.hold)=0 v(xs.gs)=0.05
 
 .control
 set num_threads=1

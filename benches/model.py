@@ -26,7 +26,10 @@ class Transistors:
         self.readings = {}
 
     def run(self, name, body):
-        text = reference.command_deck("arnbg model bench", self.header, self.netlist, self.vdd, body)
+        # the model's trimmed sweep at slow_cold lost its -40 C operating point
+        # without the start-up's released levels in the nodeset
+        text = reference.command_deck("arnbg model bench", self.header, self.netlist, self.vdd, body,
+                                      reference.STARTUP_NODESET)
         try:
             return reference.run_sweeps(self.folder, name, text)
         except (ngspice.NgspiceError, ValueError) as error:

@@ -16,7 +16,7 @@ rp5 drive5 trim5 1
 
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
 cload vref vss 2p
-.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0 v(xdut.xs.st)=1.1 v(xdut.xs.vr)=0.5
+.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0
 
 * G2 legs as drawn in arnbg_rnet, each alone at 1 V, to give the switches'
 * share of their legs

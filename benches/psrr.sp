@@ -26,7 +26,7 @@ xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
 cload vref vss 2p
 
 * start the operating point in the running state, as the startup bench does
-.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0 v(xdut.xs.st)=1.1 v(xdut.xs.vr)=0.5
+.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0
 
 .control
 set num_threads=1

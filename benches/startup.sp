@@ -21,7 +21,7 @@ cload vref vss 2p
 * The final value comes from this sample's own operating point with the
 * bipolars conducting and the start-up released, never from the end of the
 * transient, so a core that sticks at part current does not count as settled.
-.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0 v(xdut.xs.st)=1.1 v(xdut.xs.vr)=0.5
+.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ rt5 trim5 pin 1k
 
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 arnbg
 cload vref vss 2p
-.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0 v(xdut.xs.st)=1.1 v(xdut.xs.vr)=0.5
+.nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.xs.gs)=0.05 v(xdut.xa.hold)=0
 
 .control
 set num_threads=1

@@ -583,9 +583,13 @@ wells on vdd) and 40.4 dB at code 63 (40.1 dB on the design before the
 pair). The trim bench at slow_cold_crossed, 3.0 V converges again, but the
 model bench's trimmed sweep at slow_cold stopped at its -40 C operating point
 ("timestep too small" after singular-matrix warnings on the dummy ring's
-bipolars) in the whole sign-off run. The benches' shared nodeset now starts
-st at 1.1 V and vr at 0.5 V, their released levels, and the model bench
-then ran at all five corners (``signoff sim signoff/arnbg.toml model``). With and
+bipolars) in the whole sign-off run. With st at 1.1 V and vr at 0.5 V,
+their released levels, in every bench's nodeset the model bench ran at all
+five corners (``signoff sim signoff/arnbg.toml model``), but in the next
+whole run (``.ci/run`` on a clean clone) the trim bench's sweeps lost their
+operating point at slow_cold_crossed and in two of the 30 mismatch samples.
+So only the model bench's decks name st and vr; the trim bench's decks are
+again those of the sign-off run in which every trim run converged. With and
 without rshunt the startup and vref benches at the locked corners read the
 same settling and peaks and VREF within 3 uV (run with the holds from vg).
 

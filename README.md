@@ -69,7 +69,7 @@ and supply rejection and start-up at -40, 27 and 105 C.
 Every row comes from one `signoff run signoff/arnbg.toml` of the kept design (18 pF output
 filter, start-up with the injection ended at o1's level), drawn cells extracted, except the
 model's own box TC, whose slow_cold run lost its operating point at -40 C there; it comes from
-`signoff sim signoff/arnbg.toml model` once the benches' nodeset named the start-up's new nodes
+`signoff sim signoff/arnbg.toml model` once the model bench's nodeset named the start-up's new nodes
 (slow_cold, 10.15 ppm/C; its other rows read the same in both runs). `signoff/pending` lists what
 is open, with the reason for each.
 
