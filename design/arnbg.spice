@@ -17,12 +17,10 @@ xc vdd vss vg a iin isq vref arnbg_curv
 
 * Output filter, 18 pF in three units (5625 um2 per MIM device at most). Above
 * the loop's crossover the mirror and k Isq carry supply ripple straight into
-* R3, and with the 2 pF load alone PSRR fell to 29.7 dB near 500 kHz (tt,
-* rppd wcs, npn wcs, -40 C, 3.0 V, code 63). The output needs 4.6 time
-* constants of R3 and the filter to settle to 1 %, so the start-up sets the
-* size: at 20 pF it took 21.5 us at slow_cold_crossed, 105 C, 3.0 V, and at
-* 18 pF 18.7 us, with a least PSRR of 40.1 dB (fast_hot, -40 C, 3.0 V,
-* code 63). At 15 pF the least PSRR was 39.0 dB with the drawn squarer.
+* R3; the least PSRR needs 18 pF (40.4 dB, fast_hot, -40 C, 3.3 V, code 63),
+* and the start-up's settling through R3 and the filter takes 18.6 us at
+* slow_cold_crossed, 105 C, 3.0 V (sign-off run). The history is in "Start-up
+* lengthened by the output filter" in the design failures.
 xcf_1 vref vss cap_cmim w=63u l=63u
 xcf_2 vref vss cap_cmim w=63u l=63u
 xcf_3 vref vss cap_cmim w=63u l=63u
