@@ -56,8 +56,11 @@ Operating conditions
    * - Supply vdd
      - 3.0 to 3.6 V
      - sg13_hv gates are rated for 3.3 V; no gate oxide sees more than
-       3.19 V, settled or through a ramp with the trim pins at 3.6 V before
-       vdd (vgs_max, sign-off)
+       3.19 V, settled or through a 10 us supply ramp with the trim pins at
+       3.6 V before vdd (vgs_max, sign-off). A ramp of 1 us or faster takes
+       some gate oxides above their 3.3 V rating (3.48 V from gate to drain
+       of the mirror's tail copy on a 1 us ramp at slow_cold_crossed, -40 C,
+       3.6 V, the vgs_ramp bench with its ramp shortened)
    * - Junction temperature
      - -40 to 105 C
      -
@@ -139,7 +142,8 @@ them.
      - extracted core
      - sign-off
    * - Settling to 1 % after a 10 us supply ramp
-     - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
+     - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V, counted from the end
+       of the ramp
      - at most 20 us
      - 18.6 us (slow_cold_crossed, 105 C, 3.0 V)
      - extracted core
@@ -176,7 +180,7 @@ them.
      - extracted core
      - sign-off
    * - Settling after a 10 us ramp, mismatch
-     - tt, -40 and 105 C, 30 samples
+     - tt, -40 and 105 C, 30 samples, counted from the end of the ramp
      - at most 20 us
      - 12.0 us (105 C)
      - extracted core
@@ -212,8 +216,9 @@ them.
      - extracted squarer
      - sign-off
    * - Largest gate voltage of an hv device (project)
-     - settled and through a supply ramp with the trim pins at 3.6 V, every
-       corner, -40 and 105 C, 3.0 and 3.6 V
+     - settled and through a 10 us supply ramp with the trim pins at 3.6 V,
+       every corner, -40 and 105 C, 3.0 and 3.6 V; a ramp of 1 us or faster
+       exceeds the limit (Operating conditions)
      - at most 3.3 V
      - 3.19 V (xpor, gate to drain, settled, fast_hot_crossed, 105 C, 3.6 V)
      - extracted core
@@ -247,13 +252,13 @@ them.
      - within 20 %
      - +0.1 %
      - model and extracted core
-     - sign-off
+     - noise run (Further figures)
    * - Model noise against the transistors', 10 Hz to 100 kHz (project)
      - tt
      - within 20 %
-     - +8.0 %
+     - +7.4 %
      - model and extracted core
-     - sign-off
+     - noise run (Further figures)
    * - Recovery within 1 % after a dip to 1.5 V (project)
      - 10 us dip, 1 us edges, every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - at most 20 us
@@ -305,16 +310,16 @@ Further figures
      - Source, run
    * - Output noise, 0.1 to 10 Hz
      - tt, 27 C, code 32
-     - 20.3 uV rms
-     - extracted core, sign-off (model bench); the model gives 20.3 uV rms
+     - 20.2 uV rms
+     - extracted core, noise run; the model gives 20.2 uV rms
    * - Output noise, 10 Hz to 100 kHz
      - tt, 27 C, code 32
-     - 114.8 uV rms
-     - extracted core, sign-off (model bench); the model gives 118.3 uV rms
+     - 84.5 uV rms
+     - extracted core, noise run; the model gives 90.8 uV rms
    * - Output noise density
      - tt, 27 C, at 10 Hz, 1 kHz, 100 kHz
-     - 2.59 uV/rtHz, 409 nV/rtHz, 290 nV/rtHz
-     - extracted core, ``signoff sim signoff/arnbg.toml noise --corner tt``
+     - 2.57 uV/rtHz, 408 nV/rtHz, 129 nV/rtHz
+     - extracted core, noise run
    * - Lowest VREF during the dip
      - every corner, -40 and 105 C, 3.0, 3.3 and 3.6 V
      - 0.389 V (slow_cold, 105 C, 3.0 V)
@@ -328,13 +333,18 @@ Further figures
      - -5.46 V/V
      - model, sign-off (model bench)
 
-The noise of the whole reference and the model's come from the same sign-off
-run, where the model bench runs both. ``signoff sim signoff/arnbg.toml noise
---corner tt`` runs the whole reference's alone and lists each block's share.
-In that run the amplifier gives 48 % of the noise power from 0.1 to 10 Hz and
-61 % from 10 Hz to 100 kHz, mostly from its input pair. The mirror gives
-another 48 % of the low band, most of it from its b outputs, and the rppd
-network 14 % of the high band.
+Every noise figure in this datasheet comes from one run of the noise and
+model benches side by side, ``signoff sim signoff/arnbg.toml model noise
+--corner tt --out build/noise_tt``, with the drawn cells extracted (the noise
+run). The noise bench there gives the whole reference's noise and each
+block's share, the model bench the model's noise and its error against the
+same deck, and the noise plot is drawn from the noise bench's table. The
+sign-off run's model bench gives the same two errors. In the noise run the
+amplifier gives 48 % of the noise power from 0.1 to 10 Hz and 61 % from
+10 Hz to 100 kHz, mostly from its input pair. The mirror gives another 48 %
+of the low band, most of it from its b outputs, and the rppd network 14 % of
+the high band. The density falls above 10 kHz, because R3 and the 20 pF on
+vref (the 18 pF output filter and the load) form a pole near 53 kHz.
 
 Supply current
 --------------
@@ -431,7 +441,8 @@ Plots
 
 .. figure:: plots/noise.png
 
-   Output noise density at tt, 27 C, code 32.
+   Output noise density at tt, 27 C, code 32, from the noise run's table
+   (``make plots PLOTS=noise NOISE=build/noise_tt/spec/noise/tt/noise_density.csv``).
 
 .. figure:: core.png
 

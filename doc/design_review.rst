@@ -365,9 +365,9 @@ covered-by column name ours.
      - Bits 0 to 4 drive their switch gates through dividers, bit 5 through
        a diode clamp. The squarer follower's drain, which then read 3.60 V,
        hangs two PMOS diodes under vdd.
-     - vgs_max over every hv gate oxide, settled and through a ramp with the
-       pins at 3.6 V before vdd: 3.16 V at worst (vgs_ramp bench, locked
-       corners, schematic)
+     - vgs_max over every hv gate oxide, settled and through a 10 us ramp
+       with the pins at 3.6 V before vdd: 3.16 V at worst (vgs_ramp bench,
+       locked corners, schematic)
    * - 25
      - Neither the locked corners nor the old crossings paired rppd wcs with
        npn wcs or bcs with bcs.

@@ -48,15 +48,15 @@ and supply rejection and start-up at -40, 27 and 105 C.
 | PSRR at 10 kHz, codes 0, 32 and 63 | at least 45 dB | 54.2 dB | fast_hot, 105 C, 3.6 V, code 63 | extracted core cells |
 | Least PSRR from 10 Hz to 10 MHz, codes 0, 32 and 63 (project row) | at least 40 dB | 40.4 dB | fast_hot, -40 C, 3.3 V, code 63 | extracted core cells |
 | PSRR at 10 kHz, 30 mismatch samples (project row) | at least 45 dB | 59.2 dB | slow_cold, 105 C, 3.0 V | extracted core cells |
-| Settling to 1 % after a 10 us ramp | at most 20 us | 18.6 us | slow_cold_crossed, 105 C, 3.0 V | extracted core cells |
-| Same, 30 mismatch samples | at most 20 us | 12.0 us | tt, 105 C | extracted core cells |
+| Settling to 1 % after a 10 us ramp, counted from the end of the ramp | at most 20 us | 18.6 us | slow_cold_crossed, 105 C, 3.0 V | extracted core cells |
+| Same, 30 mismatch samples, counted from the end of the ramp | at most 20 us | 12.0 us | tt, 105 C | extracted core cells |
 | Highest VREF after the ramp (project row) | at most 0.66 V | 0.637 V | fast_hot_crossed, 105 C, 3.6 V | extracted core cells |
 | Settled start-up current into the core (project row) | at most 1 nA | 0.167 nA | fast_hot_crossed, 105 C, 3.0 V | extracted core cells |
 | Loop phase margin, codes 0, 32 and 63 | at least 45 deg | 56.8 deg | fast_hot_crossed, -40 C, code 0 | extracted core cells |
 | Loop gain margin, codes 0, 32 and 63 | at least 10 dB | 13.3 dB | fast_hot, -40 C, code 0 | extracted core cells |
 | Squarer law error, of 2IB | at most 5 % | 1.28 % | fast_hot | extracted squarer |
 | Squarer error, Iin 1.2IB to 3.2IB (project row) | at most 1 % | 0.65 % | slow_cold | extracted squarer |
-| Largest voltage across an hv gate oxide, settled and through a ramp with the pins at 3.6 V (project row) | at most 3.3 V | 3.19 V | fast_hot_crossed, 105 C, 3.6 V (xpor, gate to drain) | extracted core cells |
+| Largest voltage across an hv gate oxide, settled and through a 10 us supply ramp with the pins at 3.6 V before vdd (project row; a ramp of 1 us or faster takes some oxides above their 3.3 V rating, see the datasheet's Operating conditions) | at most 3.3 V | 3.19 V | fast_hot_crossed, 105 C, 3.6 V (xpor, gate to drain) | extracted core cells |
 | Box TC after trim, 30 samples, 3 sigma (project row) | at most 30 ppm/C | 30.8 ppm/C, missed | tt, 3.3 V | extracted core cells |
 | Amplifier offset sigma, 30 samples (project row) | at most 0.18 mV | 0.234 mV, missed | tt, 27 C | schematic (amplifier, mirror, start-up) with extracted array and network |
 | Model against transistors, after trim | at most 1 mV | 0.004 mV | tt | model on the extracted core cells' block runs, against the extracted core cells |
